@@ -1,0 +1,36 @@
+* loadstep: the output's largest excursion for a 0 -> 30 mA load step with 1 us
+* edges (dv_mv), and for the release 30 -> 0 mA (dv_release_mv), 1 uF.
+* The load is a resistor of 1.2 V / iload switched in over 1 us: a conductance
+* ramped by a bench source, so it draws iload at 1.2 V like the other benches'.
+.include ../cells/driver.spice
+.include ../cells/kaudro_loop.spice
+.include ../cells/kaudro.spice
+.param iload=30m cout=1u esr=0 tramp=10u
+.param tstep=300u trel=500u
+vsup vs 0 pwl(0 0 {tramp} {vdd})
+rsup vs vin 0.1
+vref vr 0 0.4
+rref vr vref 1k
+xdut vin vout vref 0 kaudro
+cout vout nesr {cout}
+resr nesr 0 {esr+1u}
+* switch-in share of the load resistor: 0 -> 1 over 1 us at tstep, back at trel
+vk nk 0 pwl(0 0 {tstep} 0 {tstep+1u} 1 {trel} 1 {trel+1u} 0)
+rk nk 0 1meg
+bload vout 0 i = v(vout)*v(nk)*{iload}/1.2
+.control
+* every node is saved: the safe-operating-area script reads them all
+save all
+tran 50n 700u 0 100n
+meas tran v0 avg v(vout) from=280u to=300u
+meas tran vlo min v(vout) from=300u to=480u
+meas tran v1 avg v(vout) from=480u to=500u
+meas tran vhi max v(vout) from=500u to=700u
+let dv_mv = (v0 - vlo)*1000
+let dv_release_mv = (vhi - v1)*1000
+echo "dv_mv = $&dv_mv"
+echo "dv_release_mv = $&dv_release_mv"
+set filetype=ascii
+write soa.raw
+.endc
+.end
