@@ -11,7 +11,7 @@ SIGNOFF   ?= signoff
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN_NAME  ?= make test
 
-.PHONY: all sim test signoff pytest table clean
+.PHONY: all sim test signoff pytest table readme pending clean
 
 all: test
 
@@ -28,13 +28,24 @@ signoff:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-test: signoff pytest table
+test: signoff pytest table pending
+
+# the one list of what is not met yet
+pending:
+	@echo "== signoff/pending: what is not met yet"
+	@cat signoff/pending
 
 table:
 	$(PYTHON) tools/table.py --values build/signoff/kaudro/spec/values.csv \
 	  --limits signoff/kaudro.limits.toml --config signoff/kaudro.toml \
 	  --pending signoff/pending --run "$(RUN_NAME)" --out build/results.md
 	@echo "table written to build/results.md"
+
+# after a whole run: the README's table of results, rewritten in place
+readme:
+	$(PYTHON) tools/table.py --values build/signoff/kaudro/spec/values.csv \
+	  --limits signoff/kaudro.limits.toml --config signoff/kaudro.toml \
+	  --pending signoff/pending --run "$(RUN_NAME)" --splice README.md
 
 clean:
 	rm -rf build

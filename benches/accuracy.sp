@@ -1,6 +1,8 @@
 * accuracy: the output over input 1.6 to 3.6 V and load 0 and 30 mA, untrimmed
 * .dc of VIN at no load (the divider's current alone) and at 30 mA; prints the
 * lowest and the highest output of both sweeps. Run over the mismatch samples.
+* The two loads are the specification's (no load and 30 mA), so the deck does not
+* take them from .param iload.
 .include ../cells/driver.spice
 .include ../cells/kaudro_loop.spice
 .include ../cells/kaudro.spice

@@ -19,13 +19,31 @@ bload vout 0 i = {iload}*min(1, max(v(vout), 0)/0.1)
 * every node is saved: the safe-operating-area script reads them all
 save all
 dc vsup 2.2 1.0 -0.002
+* the first point of the downward sweep where the output is below 98% of its value
+* at 2.2 V, interpolated with the point before it (a loop, not meas: ngspice's
+* meas misplaces a crossing on a decreasing sweep)
 let vref0 = v(vout)[0]
 let vlim = 0.98*vref0
-meas dc vin_do find v(vin) when v(vout)=vlim fall=1
-meas dc vout_do find v(vout) when v(vout)=vlim fall=1
-let vdo_mv = (vin_do - vout_do)*1000
 echo "vout_head_v = $&vref0"
-echo "vdo_mv = $&vdo_mv"
+let n = length(v(vout))
+let k = 0
+let i = 1
+while i < n
+  if v(vout)[i] < vlim
+    let k = i
+    break
+  end
+  let i = i + 1
+end
+if k > 0
+  let f = (vlim - v(vout)[k-1])/(v(vout)[k] - v(vout)[k-1])
+  let vin_do = v(vin)[k-1] + f*(v(vin)[k] - v(vin)[k-1])
+  let vdo_mv = (vin_do - vlim)*1000
+  echo "vin_do_v = $&vin_do"
+  echo "vdo_mv = $&vdo_mv"
+else
+  echo "note: the output never fell 2% over the sweep: no dropout figure"
+end
 set filetype=ascii
 write soa.raw
 .endc

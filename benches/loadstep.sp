@@ -18,14 +18,32 @@ resr nesr 0 {esr+1u}
 vk nk 0 pwl(0 0 {tstep} 0 {tstep+1u} 1 {trel} 1 {trel+1u} 0)
 rk nk 0 1meg
 bload vout 0 i = v(vout)*v(nk)*{iload}/1.2
+* the step times as node voltages, so that the control block's windows follow them
+vts nts 0 {tstep}
+rts nts 0 1meg
+vtr ntr 0 {trel}
+rtr ntr 0 1meg
 .control
 * every node is saved: the safe-operating-area script reads them all
 save all
-tran 50n 700u 0 100n
-meas tran v0 avg v(vout) from=280u to=300u
-meas tran vlo min v(vout) from=300u to=480u
-meas tran v1 avg v(vout) from=480u to=500u
-meas tran vhi max v(vout) from=500u to=700u
+op
+* the window edges as shell variables (vectors stay in the operating point's plot)
+let t0v = v(nts) - 20e-6
+let t1v = v(nts)
+let t1ev = v(ntr) - 20e-6
+let t2v = v(ntr)
+let t3v = v(ntr) + 200e-6
+set t0 = "$&t0v"
+set t1 = "$&t1v"
+set t1e = "$&t1ev"
+set t2 = "$&t2v"
+set t3 = "$&t3v"
+tran 50n $t3 0 100n
+* before the step, through the step and the held load, before and after the release
+meas tran v0 avg v(vout) from=$t0 to=$t1
+meas tran vlo min v(vout) from=$t1 to=$t1e
+meas tran v1 avg v(vout) from=$t1e to=$t2
+meas tran vhi max v(vout) from=$t2 to=$t3
 let dv_mv = (v0 - vlo)*1000
 let dv_release_mv = (vhi - v1)*1000
 echo "dv_mv = $&dv_mv"

@@ -21,12 +21,21 @@ resr nesr 0 {esr+1u}
 .if (iload > 0)
 rload vout 0 {1.2/iload}
 .endif
+* the second ramp's start as a node voltage, for the control block
+vt2 nt2 0 {ton2}
+rt2 nt2 0 1meg
 .control
-save v(vout)
-tran 100n 1900u 0 200n
-let after = time ge 1520e-6
+save v(vout) v(nt2)
+op
+* the second ramp's start and the run's end as shell variables
+let t2v = v(nt2)
+let tstopv = v(nt2) + 380e-6
+set t2 = "$&t2v"
+set tstop = "$&tstopv"
+tran 100n $tstop 0 200n
+let after = time ge $t2
 let bad = (abs(v(vout) - 1.2) gt 0.024)*after
-let t_settle_us = vecmax(time*bad)*1e6 - 1520
+let t_settle_us = (vecmax(time*bad) - $t2)*1e6
 if t_settle_us < 0
   let t_settle_us = 0
 end

@@ -9,6 +9,9 @@
 * Return ratio from the two injections: T = (Tv*Ti - 1) / (Tv + Ti + 2), with
 * Tv = -v(driver side)/v(loop side) under voltage injection and Ti = the current
 * into the driver side over the current into the loop side under current injection.
+* With i = i(probe) under the 1 A current injection, Ti = -(1 + i)/i, and the same
+* ratio is written without dividing by i: T = (Tv (1 + i) + i) / (1 - i - Tv i),
+* which stays finite when the loop side draws no current (a unilateral break).
 .include ../cells/driver.spice
 .include ../cells/kaudro_loop.spice
 .include ../cells/kaudro.spice
@@ -37,8 +40,8 @@ let tv = -v(fb_div)/v(fb_amp)
 alter vpo ac=0
 alter iio ac=1
 ac dec 40 1 1g
-let ti = -(1+i(vpo))/i(vpo)
-let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let ip = i(vpo)
+let t = (ac1.tv*(1+ip) + ip)/(1 - ip - ac1.tv*ip)
 wrdata outer.txt t
 alter iio ac=0
 alter vpm ac=1
@@ -47,8 +50,8 @@ let tv = -v(vout)/v(cmb)
 alter vpm ac=0
 alter iim ac=1
 ac dec 40 1 1g
-let ti = -(1+i(vpm))/i(vpm)
-let t = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
+let ip = i(vpm)
+let t = (ac3.tv*(1+ip) + ip)/(1 - ip - ac3.tv*ip)
 wrdata miller.txt t
 .endc
 .end

@@ -27,7 +27,11 @@ View: the netlist column of the row's values (schematic, configured, layout).
 
     python3 tools/table.py --values build/signoff/kaudro/spec/values.csv \\
         --limits signoff/kaudro.limits.toml --config signoff/kaudro.toml \\
-        --pending signoff/pending --run "NAME" [--out docs/results.md]
+        --pending signoff/pending --run "NAME" [--out FILE | --splice README.md]
+
+With --splice the table replaces what stands between the lines
+<!-- results:begin --> and <!-- results:end --> of that file, which must hold each
+marker once, in that order.
 
 Any input that can't be read (a missing file, a garbled line: wrong column count, a
 value that is not a finite number, an unknown row, a unit that differs from the
@@ -44,6 +48,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 HEADER = ["row", "where", "value", "unit", "netlist"]
+BEGIN = "<!-- results:begin -->"
+END = "<!-- results:end -->"
 TYPICAL = "tt"
 
 
@@ -229,7 +235,23 @@ def arguments(argv):
     parser.add_argument("--pending", help="the pending list")
     parser.add_argument("--run", required=True, help="the run's name, printed in the table")
     parser.add_argument("--out", help="write here rather than to standard output")
+    parser.add_argument("--splice", help="rewrite the block between the markers "
+                        f"'{BEGIN}' and '{END}' of this file (the README) in place")
     return parser.parse_args(argv)
+
+
+def splice(path, text):
+    """Puts text between the markers of the file at path; raises TableError."""
+    path = Path(path)
+    try:
+        old = path.read_text()
+    except OSError as error:
+        raise TableError(f"{path}: can't read: {error.strerror or error}") from None
+    if old.count(BEGIN) != 1 or old.count(END) != 1 or old.index(BEGIN) > old.index(END):
+        raise TableError(f"{path}: needs one '{BEGIN}' line followed by one '{END}' line")
+    head, rest = old.split(BEGIN, 1)
+    _, tail = rest.split(END, 1)
+    return head + BEGIN + "\n" + text + END + tail
 
 
 def build(args):
@@ -246,7 +268,9 @@ def main(argv=None):
     args = arguments(sys.argv[1:] if argv is None else argv)
     try:
         text = build(args)
-        if args.out:
+        if args.splice:
+            Path(args.splice).write_text(splice(args.splice, text))
+        elif args.out:
             Path(args.out).write_text(text)
         else:
             sys.stdout.write(text)

@@ -1,0 +1,26 @@
+* Test stand-in with a known answer, not the product: a bias block whose
+* reference node nr follows its supply with a 1 us lag. Known answer: nr is
+* 83 mV (1 uA through 83 kOhm) once v(vin) passes 1.5 V, both in an operating
+* point at VIN = vdd and 20 us after the supply ramp ends, so ibias_ratio is 1.
+* The hierarchy mirrors the product's where the bias bench probes it and sets
+* nodes: kaudro > xl (kaudro_loop) > xbias (bias), nets pb, vcas, ss, ng, nst.
+.subckt bias vin gnd pb vcas iss
+bt nt gnd v = 0.083*min(max(v(vin), 0)/1.5, 1)   ; target: 83 mV, reached at VIN = 1.5 V
+rt nt nr 1k                             ; with ct: tau = 1 us
+ct nr gnd 1n
+rpb pb gnd 1meg                         ; the bench's nodeset nets, held at 0 V: no role here
+rvcas vcas gnd 1meg
+riss iss gnd 1meg
+rng ng gnd 1meg
+rnst nst gnd 1meg
+.ends bias
+.subckt kaudro_loop vin vout vref gnd fb_div fb_amp cmb
+xbias vin gnd pb vcas ss bias
+ro vout gnd 1meg                        ; output not driven: the bias bench reads nr alone
+rd1 vout fb_div 200k                    ; a divider, so that fb is not left floating
+rd2 fb_div gnd 100k
+rfa fb_amp gnd 1meg
+.ends kaudro_loop
+.subckt kaudro vin vout vref gnd
+xl vin vout vref gnd fb fb vout kaudro_loop
+.ends kaudro

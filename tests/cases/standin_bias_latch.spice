@@ -1,0 +1,29 @@
+* Test stand-in with a known answer, not the product: a bias block with two
+* stable states, like a self-biased reference. nr is pulled to 83 mV once it is
+* above 50 mV and VIN above 1.5 V, and to 0 V below 30 mV; in between the
+* positive feedback (slope 4.15) makes it unstable. Known answer: from the
+* unpowered state the transient stays at 0 V (the stand-in has no start-up
+* circuit), while the operating point, forced by the bench's nodeset of 80 mV,
+* sits at 83 mV: ibias_ratio = 0.
+* The hierarchy mirrors the product's where the bias bench probes it and sets
+* nodes: kaudro > xl (kaudro_loop) > xbias (bias), nets pb, vcas, ss, ng, nst.
+.subckt bias vin gnd pb vcas iss
+bt nt gnd v = 0.083*min(max(v(vin), 0)/1.5, 1)*min(max(v(nr) - 0.03, 0)/0.02, 1)   ; 83 mV if started, else 0
+rt nt nr 1k                             ; with ct: tau = 1 us
+ct nr gnd 1n
+rpb pb gnd 1meg                         ; the bench's nodeset nets, held at 0 V: no role here
+rvcas vcas gnd 1meg
+riss iss gnd 1meg
+rng ng gnd 1meg
+rnst nst gnd 1meg
+.ends bias
+.subckt kaudro_loop vin vout vref gnd fb_div fb_amp cmb
+xbias vin gnd pb vcas ss bias
+ro vout gnd 1meg                        ; output not driven: the bias bench reads nr alone
+rd1 vout fb_div 200k                    ; a divider, so that fb is not left floating
+rd2 fb_div gnd 100k
+rfa fb_amp gnd 1meg
+.ends kaudro_loop
+.subckt kaudro vin vout vref gnd
+xl vin vout vref gnd fb fb vout kaudro_loop
+.ends kaudro
