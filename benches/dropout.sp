@@ -1,14 +1,18 @@
 * dropout: input-output difference at 30 mA where the output has fallen 2% below
-* its value with 1 V of headroom (VIN = 2.2 V). .dc of VIN downwards from 2.2 V.
+* its value with 1 V of headroom (VIN = 2.2 V).
+* A slow transient rather than a .dc sweep (see the accuracy bench for why): VIN
+* ramps 0 -> 2.2 V in 10 us, the regulator starts and settles by 150 us (the head
+* value is the output averaged over 100 to 150 us), then VIN ramps down from 2.2 to
+* 1.0 V over 2 ms (0.6 mV/us, quasi-static against the loop). vdo_mv is VIN less the
+* output at the first point where the output is below 98% of the head value,
+* interpolated with the point before it.
 * Load: a current sink of iload with 0.1 V of compliance (it draws iload above
-* 0.1 V at the output and falls to 0 at 0 V, as a real sink does), so that the
-* sweep's end below dropout does not drive the output negative.
+* 0.1 V at the output and falls to 0 at 0 V, as a real sink does).
 .include ../cells/driver.spice
 .include ../cells/kaudro_loop.spice
 .include ../cells/kaudro.spice
 .param iload=30m cout=1u esr=0 tramp=10u
-.param vhead=2.2
-vsup vs 0 dc {vdd}
+vsup vs 0 pwl(0 0 10u 2.2 150u 2.2 2150u 1.0)
 rsup vs vin 0.1
 vref vr 0 0.4
 rref vr vref 1k
@@ -18,20 +22,20 @@ bload vout 0 i = {iload}*min(1, max(v(vout), 0)/0.1)
 .control
 * every node is saved: the safe-operating-area script reads them all
 save all
-dc vsup 2.2 1.0 -0.002
-* the first point of the downward sweep where the output is below 98% of its value
-* at 2.2 V, interpolated with the point before it (a loop, not meas: ngspice's
-* meas misplaces a crossing on a decreasing sweep)
-let vref0 = v(vout)[0]
+tran 100n 2150u 0 1u
+meas tran vref0 avg v(vout) from=100u to=150u
 let vlim = 0.98*vref0
 echo "vout_head_v = $&vref0"
+* the first point after 150 us where the output is below vlim
 let n = length(v(vout))
 let k = 0
 let i = 1
 while i < n
-  if v(vout)[i] < vlim
-    let k = i
-    break
+  if time[i] > 150e-6
+    if v(vout)[i] < vlim
+      let k = i
+      break
+    end
   end
   let i = i + 1
 end
@@ -42,7 +46,7 @@ if k > 0
   echo "vin_do_v = $&vin_do"
   echo "vdo_mv = $&vdo_mv"
 else
-  echo "note: the output never fell 2% over the sweep: no dropout figure"
+  echo "note: the output never fell 2% over the ramp: no dropout figure"
 end
 set filetype=ascii
 write soa.raw

@@ -1,23 +1,38 @@
 * bias: Kaudro's bias block: a beta-multiplier (constant-gm) current reference with
-* an rppd resistor, its start-up circuit, the stage-3 cascode bias and the soft start.
+* an rppd resistor and cascoded mirrors, its start-up circuit, the stage-3 cascode
+* bias and the soft start.
 * Ports: vin gnd pb vcas iss
 *   pb:   gate of the PMOS current sources (source and bulk at vin). Contract: an
 *         sg13_hv_pmos W/L = 4u/2u, ng = 1, with its drain at vin - 0.3 V or lower,
-*         carries 1.0 uA at tt. pb is a PMOS diode to vin, so it moves with vin.
+*         carries 1.0 uA at tt. pb is a PMOS diode to vin, so it moves with vin;
+*         v(pb) - v(vin) moves by under 0.1 mV per volt of VIN at DC and under
+*         0.3 mV/V at 20 kHz (below -70 dB) at every corner, in the regulator.
 *   vcas: gate of stage 3's cascode MN6, an NMOS threshold plus about 0.4 V.
 *   iss:  the soft-start node ss (kaudro_loop names it ss): a MIM capacitor charged
 *         by 0.1 uA once the reference runs, held at ground while it does not.
 *
 * Reference: MN1 (1x) and MN2 (8x, with R in its source) below the PMOS mirror
 * MP1/MP2. MN1 and MN2 sit in weak to moderate inversion, so the current is about
-* UT*ln(8)/R: 1.0 uA at tt, rising with temperature (0.73 uA at ss, -40 C; 1.45 uA
+* UT*ln(8)/R: 1.0 uA at tt, rising with temperature (0.75 uA at ss, -40 C; 1.47 uA
 * at ff, 125 C, rppd bcs).
+* Line rejection: both mirror outputs are cascoded, because the current must move
+* by under 0.1 % per volt of VIN (MP1's VSG moves 1 mV per 0.5 % of current):
+* MP2C holds MP2's drain at about 0.3 V below vin, MN2C holds MN2's drain at
+* about 0.3 V above nr, and MN2D takes the rest of the drop from pb, so that no
+* NMOS at pb sees more than 1.5 V at VIN = 3.6 V: with 2.5 V on one device its
+* impact-ionisation current alone moved the reference by 1 % per volt. Both
+* cascode gates are set so that at low VIN the cascodes fall into the triode region
+* and the block works as the plain beta multiplier (VIN = 1.3 V at ss, -40 C).
+* At 20 kHz the limit is pb's capacitance to ground-referenced nodes (about 25 fF,
+* mostly the gate-drain overlaps of the stage-1 and stage-2 sources) against pb's
+* 200 kOhm: CN supplies that charge through nr instead (see CN).
 * Start-up: nst is high while the reference is off ("bias not running"): MSU pulls
-* pb down to start the loop and MDIS holds ss at ground. nst is pulled up by a long
-* PMOS (slow supply ramps) and by a MIM capacitor from vin (fast ramps); once the
-* reference runs, MDET (a copy of MN1) pulls nst to ground.
-* Block current at tt, 3.6 V: 3.3 uA (reference 2, vcas 1, soft start 0.1, start-up
-* pull-up 0.06).
+* pb down, MSU2 pulls MP2C's gate down, so the loop starts, and MDIS holds ss at
+* ground. nst is pulled up by a long PMOS (slow supply ramps) and by a MIM capacitor
+* from vin (fast ramps); once the reference runs, MDET (a copy of MN1) pulls nst
+* to ground.
+* Block current at tt, 3.6 V: 3.75 uA (reference 2, vcas 1, MP2C gate 0.25, MN2D
+* gate 0.25, soft start 0.1, start-up pull-up 0.06).
 * Estimated wire loads (until drawn): 10 fF on each inner net.
 .subckt bias vin gnd pb vcas iss
 *
@@ -25,20 +40,51 @@
 * MP1: the pb diode, the 4u/2u unit itself, so every 4u/2u source copies 1:1
 xmp1 pb pb vin vin sg13_hv_pmos w=4u l=2u ng=1
 * MP2: equal to MP1, so that K = 8 comes from the NMOS pair alone
-xmp2 ng pb vin vin sg13_hv_pmos w=4u l=2u ng=1
-* MN1: W/L = 10u/4u, weak to moderate inversion at 1 uA (VGS about 0.6 V at tt);
-* L = 4 um halves the line sensitivity of L = 2 um (4 % from 1.6 to 3.6 V)
+xmp2 nd1 pb vin vin sg13_hv_pmos w=4u l=2u ng=1
+* MP2C: cascode of MP2, 8u/1u: wide, so its VSG is little above a threshold and
+* MP2 keeps 0.25 to 0.48 V of VSD over the corners (saturated) with its gate on vcp
+xmp2c ng vcp nd1 vin sg13_hv_pmos w=8u l=1u ng=1
+* MN1: W/L = 10u/4u, weak to moderate inversion at 1 uA (VGS about 0.64 V at tt)
 xmn1 ng ng gnd gnd sg13_hv_nmos w=10u l=4u ng=1
 * MN2: 8 x MN1, eight fingers of MN1's width (common-centroid with MN1 when drawn)
-xmn2 pb ng nr gnd sg13_hv_nmos w=80u l=4u ng=8
-* R: four rppd segments w = 1 um, l = 80 um, about 83 kOhm: 1.0 uA at tt
-xr1 nr nr1 gnd rppd w=1u l=80u
-xr2 nr1 nr2 gnd rppd w=1u l=80u
-xr3 nr2 nr3 gnd rppd w=1u l=80u
-xr4 nr3 gnd gnd rppd w=1u l=80u
+xmn2 nd2 ng nr gnd sg13_hv_nmos w=80u l=4u ng=8
+* MN2C: cascode of MN2, 20u/1u with its gate on vcas: wide, so MN2's drain sits
+* 0.26 to 0.43 V above nr over the corners (saturated); takes 0.9 to 1.0 V at 3.6 V
+xmn2c nx vcas nd2 gnd sg13_hv_nmos w=20u l=1u ng=2
+* MN2D: drop device between pb and MN2C, gate on vg2 (about 2.3 V at VIN = 3.6 V):
+* takes 1.3 to 1.5 V at 3.6 V, so neither NMOS sees the 2.5 V where impact
+* ionisation sets in; at VIN = 1.6 V vg2 follows vin and MN2D is a closed switch
+* (45 mV). Narrow, 4u/1u, for little drain capacitance on pb
+xmn2d pb vg2 nx gnd sg13_hv_nmos w=4u l=1u ng=1
+* R: four rppd segments w = 1 um, l = 77 um, about 80 kOhm: 1.0 uA at tt
+xr1 nr nr1 gnd rppd w=1u l=77u
+xr2 nr1 nr2 gnd rppd w=1u l=77u
+xr3 nr2 nr3 gnd rppd w=1u l=77u
+xr4 nr3 gnd gnd rppd w=1u l=77u
 * CPB: 0.34 pF from pb to vin (MINUS, the lower plate, on vin): pb follows a fast
-* vin step against MN2's drain and the wiring capacitance to ground
+* vin step against MN2D's drain and the wiring capacitance to ground
 xcpb pb vin cap_cmim w=15u l=15u
+* CN: 31 fF from vin (MINUS) to nr, the ripple neutraliser: a VIN ripple lifts nr
+* and takes from MN2 the charge that pb's capacitance to ground draws from MP1, so
+* MP1's current, and pb - vin, stay put. Tuned in the regulator: pb's ripple at
+* 20 kHz is -71 to -80 dB with it, -65 dB at worst with 10 fF more on pb, and -61 to
+* -69 dB without it. Re-tune it when stage 1's or stage 2's pb sources change, and
+* after extraction
+xcn nr vin cap_cmim w=4.5u l=4.5u
+*
+* ---- cascode gate biases ----
+* MPB: diode for MP2C's gate, 1u/16u at 0.25 uA: VSG 1.17 to 1.29 V, one MP2C VSG
+* plus MP2's 0.3 V of headroom
+xmpb vcp vcp vin vin sg13_hv_pmos w=1u l=16u ng=1
+* MNB: 2.5u/4u, a quarter of MN1: 0.25 uA into MPB
+xmnb vcp ng gnd gnd sg13_hv_nmos w=2.5u l=4u ng=1
+* MPG: 1u/2u, a quarter of the unit: 0.25 uA into vg2
+xmpg vg2 pb vin vin sg13_hv_pmos w=1u l=2u ng=1
+* MPF: 1u/1u follower from vcas: vg2 = vcas + VSG, 2.3 to 2.4 V; at low VIN it is
+* off and MPG pulls vg2 to vin. A follower, not a stack of diodes: the diode stack's
+* inner nodes float at low VIN and the regulator's operating point failed to
+* converge
+xmpf gnd vcas vg2 vin sg13_hv_pmos w=1u l=1u ng=1
 *
 * ---- cascode bias ----
 * MPC: one 4u/2u unit, 1 uA
@@ -67,8 +113,13 @@ xmdet nst ng gnd gnd sg13_hv_nmos w=2u l=4u ng=1
 * CK: 0.49 pF from vin (MINUS) to nst: on a fast ramp nst follows vin at once; with
 * MDET's 0.2 uA it sets about 2 us of release delay, so MDIS finishes discharging ss
 xck nst vin cap_cmim w=18u l=18u
-* MSU: 2u/1u, pulls pb down while nst is high and starts the loop
-xmsu pb nst gnd gnd sg13_hv_nmos w=2u l=1u ng=1
+* MSU: 1u/1u, pulls pb down while nst is high and starts the loop; small, for
+* little drain capacitance on pb
+xmsu pb nst gnd gnd sg13_hv_nmos w=1u l=1u ng=1
+* MSU2: 1u/1u, pulls vcp down while nst is high: with ng at 0, MNB is off, vcp sits
+* near vin and MP2C would keep the loop from starting (without it the reference
+* stayed off at 1.6 V)
+xmsu2 vcp nst gnd gnd sg13_hv_nmos w=1u l=1u ng=1
 * MDIS: 10u/1u, discharges ss (9.6 pF) from a few hundred mV within a microsecond
 * while nst is high: a quick power cycle starts the ramp again from 0 V
 xmdis iss nst gnd gnd sg13_hv_nmos w=10u l=1u ng=1
@@ -80,7 +131,7 @@ xmss nss pb vin vin sg13_hv_pmos w=1u l=5u ng=1
 * vin - 1 V while ss is held at 0 (3.6 V across one device otherwise)
 xmss2 iss gnd nss vin sg13_hv_pmos w=1u l=1u ng=1
 * CSS: 80 um square, 9.6 pF: 0 to 0.4 V in about 35 us at 0.1 uA
-xcss iss gnd cap_cmim w=80u l=80u
+xcss iss gnd cap_cmim w=46u l=46u
 * MCL1/MCL2: two long-L NMOS diodes stop ss at 2 VGS (1.2 V at ff, 125 C; 1.65 V
 * at ss, -40 C), far above VREF, so that MDIS and CSS never see more than 3.3 V;
 * at ss = 0.4 V they carry under 1 nA
@@ -97,4 +148,9 @@ cw6 nst gnd 10f
 cw7 nss gnd 10f
 cw8 npu gnd 10f
 cw9 ncl gnd 10f
+cw10 nd1 gnd 10f
+cw11 nd2 gnd 10f
+cw12 nx gnd 10f
+cw13 vcp gnd 10f
+cw14 vg2 gnd 10f
 .ends bias

@@ -347,9 +347,15 @@ def test_stability_with_an_undriven_divider_tap_prints_no_margin(tmp_path):
 # ---- accuracy -----------------------------------------------------------------------------------
 
 def accuracy_extremes(line, rout):
-    """(min, max) of vout = 1.2 + line (vin - 2.6) - rout I over the deck's sweep, vin = supply - 0.1 I."""
-    supply = np.round(np.arange(1.6, 3.6 + 1e-9, 0.05), 10)
-    values = [1.2 + line * (supply - 0.1 * load - 2.6) - rout * load for load in (0.0, 0.03)]
+    """(min, max) of vout = 1.2 + line (vin - 2.6) - rout I over the deck's ramps, vin = supply - 0.1 I.
+
+    The deck ramps the supply from 1.6 to 3.6 V at no load and again with a resistor of
+    1.2 V / 30 mA, so there I = vout / 40 Ohm: vout = (1.2 + line (supply - 2.6)) / (1 + (rout +
+    0.1 line) / 40). The extremes lie at the ends of the ramps."""
+    supply = np.array([1.6, 3.6])
+    unloaded = 1.2 + line * (supply - 2.6)
+    loaded = unloaded / (1 + (rout + 0.1 * line) / 40.0)
+    values = np.concatenate([unloaded, loaded])
     return float(np.min(values)), float(np.max(values))
 
 
@@ -358,7 +364,7 @@ def accuracy_extremes(line, rout):
     ("standin_line_load_neg.spice", -0.004, 0.3),
 ], ids=["line_positive", "line_negative"])
 def test_accuracy_extremes_over_line_and_load(tmp_path, standin, line, rout):
-    """Both corners of the sweep (1.6 or 3.6 V, 0 or 30 mA) are reached: min and max exact."""
+    """Both corners of the ramps (1.6 or 3.6 V, no load or 30 mA) are reached: min and max exact."""
     run = run_bench(tmp_path, "accuracy", standin)
     clean(run)
     low, high = accuracy_extremes(line, rout)

@@ -3,7 +3,8 @@
 * 83 mV (1 uA through 83 kOhm) once v(vin) passes 1.5 V, both in an operating
 * point at VIN = vdd and 20 us after the supply ramp ends, so ibias_ratio is 1.
 * The hierarchy mirrors the product's where the bias bench probes it and sets
-* nodes: kaudro > xl (kaudro_loop) > xbias (bias), nets pb, vcas, ss, ng, nst.
+* nodes: kaudro > xl (kaudro_loop) > xbias (bias), nets pb, vcas, ss, ng, nst,
+* nd1, nd2, nx, vcp, vg2.
 .subckt bias vin gnd pb vcas iss
 bt nt gnd v = 0.083*min(max(v(vin), 0)/1.5, 1)   ; target: 83 mV, reached at VIN = 1.5 V
 rt nt nr 1k                             ; with ct: tau = 1 us
@@ -13,6 +14,11 @@ rvcas vcas gnd 1meg
 riss iss gnd 1meg
 rng ng gnd 1meg
 rnst nst gnd 1meg
+rnd1 nd1 gnd 1meg
+rnd2 nd2 gnd 1meg
+rnx nx gnd 1meg
+rvcp vcp gnd 1meg
+rvg2 vg2 gnd 1meg
 .ends bias
 .subckt kaudro_loop vin vout vref gnd fb_div fb_amp cmb
 xbias vin gnd pb vcas ss bias

@@ -2,7 +2,8 @@
 * zero current. Known answer: nr sits at 0 V in the operating point and in the
 * transient, so the bias bench must print no ibias_ratio (0/0 cannot pass).
 * The hierarchy mirrors the product's where the bias bench probes it and sets
-* nodes: kaudro > xl (kaudro_loop) > xbias (bias), nets pb, vcas, ss, ng, nst.
+* nodes: kaudro > xl (kaudro_loop) > xbias (bias), nets pb, vcas, ss, ng, nst,
+* nd1, nd2, nx, vcp, vg2.
 .subckt bias vin gnd pb vcas iss
 rnr nr gnd 83k                          ; no current: nr at 0 V
 rpb pb gnd 1meg                         ; the bench's nodeset nets, held at 0 V: no role here
@@ -10,6 +11,11 @@ rvcas vcas gnd 1meg
 riss iss gnd 1meg
 rng ng gnd 1meg
 rnst nst gnd 1meg
+rnd1 nd1 gnd 1meg
+rnd2 nd2 gnd 1meg
+rnx nx gnd 1meg
+rvcp vcp gnd 1meg
+rvg2 vg2 gnd 1meg
 .ends bias
 .subckt kaudro_loop vin vout vref gnd fb_div fb_amp cmb
 xbias vin gnd pb vcas ss bias
