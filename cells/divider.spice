@@ -3,12 +3,15 @@
 *
 * RF1 = 2 * RF2 from six equal rppd unit segments (four over, two under), so the
 * ratio rests on matched units and not on an absolute value.
-* Unit segment: w = 2 um, l = 76 um, about 10 kOhm (rppd, 260 Ohm/sq), wide for matching.
-* Six units in series set the no-load current.
-*   Divider current 1.2 V / (6 units): about 20 uA at tt. It is the only load at no
-*   load, and it drains far more than the pass device's off-current (0.7 uA at ff,
-*   125 C, 3.6 V, VSG = 0; design review DR8), so no separate bleeder is needed.
-*   Noise: RF1 || RF2 = 13 kOhm gives 15 nV/rtHz at fb, about 45 nV/rtHz at the
+* Unit segment: w = 2 um, l = 32 um, about 4.2 kOhm (rppd, 260 Ohm/sq), wide for
+* matching. Six units in series set the no-load current.
+*   Divider current 1.2 V / (6 units): about 47 uA at tt. It is the only load at no
+*   load, where the pass device's gm4 = I / (n UT) sets the Miller loop's P2 and so
+*   the outer crossover that start-up needs (design note 5); 47 uA is what the
+*   80 uA ground-current limit leaves. It drains far more than the pass device's
+*   off-current (0.7 uA at ff, 125 C, 3.6 V, VSG = 0; design review DR8), so no
+*   separate bleeder is needed.
+*   Noise: RF1 || RF2 = 5.6 kOhm gives 10 nV/rtHz at fb, about 30 nV/rtHz at the
 *   output inside the loop's bandwidth (budget 100).
 * C2 across RF1 and C3 across RF2 with C2 * RF1 = C3 * RF2 (C3 = 2 * C2): the
 * divider stays flat in frequency, and fb has a low impedance at high frequency,

@@ -3,8 +3,8 @@
 *   cmb: Cm's lower plate (MINUS). The regulator ties it to vout; kaudro_loop keeps
 *   it apart so that the Miller loop can be broken there.
 *
-* Cm = 60 pF (cap_cmim, 1.5 fF/um2, 200 um square): with gm1 about 8 uS the outer
-* loop crosses at f_c = gm1 / (3 * 2 pi * Cm), about 6 kHz, below P2 / 2.2 at no
+* Cm = 52 pF (cap_cmim, 1.5 fF/um2, 186 um square): with gm1 about 16 uS the outer
+* loop crosses at f_c = gm1 / (3 * 2 pi * Cm), about 10 to 14 kHz, below P2 / 2 at no
 * load and 2.7 uF (design review DR1). PLUS, the top plate, is on out1, whose
 * potential is one NMOS VGS above ground, so VIN ripple does not reach it.
 .subckt driver vin gnd vref fb ss gate cmb pb vcas

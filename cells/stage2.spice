@@ -18,7 +18,17 @@
 *   MN3 = 40u/2u, weak inversion at 3 to 9 uA (gm/I near 20 /V): gm3 sets
 *     gm2'' = N gm3 gm4 R_gate, the Miller loop's transconductance (design note 1).
 *   MN4 = 1u/1u: the unit of stage 3's mirror (MN5 = 200u/1u, same L).
-*   Estimated wire load: 20 fF on out2 (until drawn).
+*   Estimated wire loads (until drawn): 20 fF on out2, 10 fF on nc1 and nc2.
+*   Anti-windup clamp on out1 (design note 6): MNf, a follower from VIN, keeps out1
+*     from falling more than about 0.2 V below its working level (the clamp level
+*     is MNr's VGS, a replica of MN3 at about 1/400 of its current density, plus
+*     MNd's VGS less MNf's). While the output is current-limited (2.7 uF charging
+*     at 30 mA, ss, -40 C, 1.6 V) stage 1 wound out1 down to 0.25 V and the output
+*     overshot to 1.24 V once it caught up; with the clamp the peak was 1.21 V.
+*     In regulation MNf is off: under 0.2 nA into out1 (0.05 mV at the output) at
+*     every corner.
+*     MPc: 0.045 uA (1u/8u from pb); MNd 1u/2u; MNr 40u/2u (MN3's size);
+*     MNf 1u/10u (long: weak, so the clamp sits lower and leaks less).
 .subckt stage2 vin gnd in out2 pb gate
 xmp4 out2 pb vin vin sg13_hv_pmos w=36u l=2u ng=2
 xmn3 out2 in gnd gnd sg13_hv_nmos w=40u l=2u ng=4
@@ -28,4 +38,6 @@ xmpc nc1 pb vin vin sg13_hv_pmos w=1u l=8u ng=1
 xmnd nc1 nc1 nc2 gnd sg13_hv_nmos w=1u l=2u ng=1
 xmnr nc2 nc2 gnd gnd sg13_hv_nmos w=40u l=2u ng=4
 xmnf vin nc1 in gnd sg13_hv_nmos w=1u l=10u ng=1
+cw2 nc1 gnd 10f
+cw3 nc2 gnd 10f
 .ends stage2

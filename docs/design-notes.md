@@ -1,56 +1,170 @@
 # Kaudro: design notes
 
-Each design failure met while building Kaudro, with its cause and its fix. Figures
-come from ngspice runs on the schematic (IHP SG13G2 models), first with a stand-in
-bias (an ideal 1 uA into the PMOS diode, an ideal vcas) until the bias block was
-drawn; the run is named with each figure. Nothing here comes from an extracted
-layout yet.
+Each design failure met while building Kaudro, with its cause and its fix. Every
+figure here comes from ngspice on the schematic (IHP SG13G2 models, transistors with
+estimated wire loads); none comes from the model or an extracted layout, neither of
+which exists yet. Until the bias block was drawn, the loop was run with a stand-in
+bias outside the repository (an ideal 1 uA into the 4u/2u PMOS diode for pb, an
+ideal vcas, ss tied high); each note says which bias a figure used. "Bench" names
+the deck in benches/ that made the figure, run by hand at the corner given, unless
+the note names a whole `signoff run`.
 
 ## 1. Stage 2's MN3 in moderate inversion: the Miller loop's P2 too low
 
-- Seen: phase margin of the outer loop 39 deg at no load, 2.7 uF, tt (stability
-  bench, stand-in bias). The Miller loop crossed at P2 = 6.3 kHz, four times lower
-  than the hand estimate.
+- Seen: outer-loop phase margin 39 deg at no load, 2.7 uF, tt (stability bench,
+  stand-in bias). The Miller loop crossed at P2 = 6.3 kHz, four times lower than
+  the hand estimate.
 - Cause: MN3 was drawn 16u/10u, a copy of stage 1's mirror at its current density,
   so that out1 would rest where the mirror balances. At 2 to 5 uA that device is in
   moderate inversion with gm/I near 9 /V, not the 25 /V of the estimate, and
   gm2'' = N gm3 (gm4 R_gate) fell with it.
-- Fix: MN3 = 40u/2u, in weak inversion (gm/I near 20 /V). out1 now rests about
-  0.25 V below stage 1's mirror diode; with stage 1's gain near 500 this costs
-  about 0.5 mV of systematic offset at fb (1.5 mV at the output, inside the 2 mV
-  budget of the architecture's output-error budget).
+- Fix: MN3 = 40u/2u, nearer weak inversion. out1 now rests about 0.2 V below stage
+  1's mirror diode; that costs about 1.5 mV of systematic output error (accuracy
+  bench at tt: 1.1984 V at both loads).
 
 ## 2. MP3 as a saturated replica: too little gain at 30 mA
 
 - Seen: PSRR at 20 kHz near 43 dB at 30 mA, 1.6 V, tt, with MP3 = 100u/0.5u
-  (1/100 of the pass device) and R2 = 1 kOhm; P2 at 30 mA, 0.3 uF only 0.4 MHz.
+  (1/100 of the pass device) and R2 = 1 kOhm; P2 at 30 mA, 0.3 uF only 0.4 MHz
+  (psrr and stability benches, stand-in bias).
 - Cause: a saturated MP3 is a transconductor driven by the gate itself; the gate
-  then sees 1/gm(MP3) = M/gm4 and R2 in series adds nothing small-signal.
-  gm2'' = N gm3 M, and the switch-over loads (where M/gm4 meets R1) limit
-  N gm3 M R1 to about 4 Cout,min / (3 Cgate) before the gate pole falls below
-  3 P2.
+  then sees 1/gm(MP3) = M/gm4 and R2 in series adds nothing small-signal, so
+  gm2'' = N gm3 M; and at the switch-over loads, where M/gm4 meets R1, the gate pole
+  limits N gm3 M R1 to about 4 Cout,min / (3 Cgate).
 - Fix: MP3 = 200u/0.5u (1/50 of the pass device). At heavy load it is a switch in
-  triode and R2 (2 kOhm) sets the gate's resistance: gm2'' = N gm3 gm4 R2 and the
-  gate pole is 1/(2 pi R2 Cgate), about 5 MHz against P2 near 1.4 MHz at 30 mA,
-  0.3 uF. At light load it is off and R1 (50 kOhm) alone loads the gate.
+  triode and R2 (2 kOhm) sets the gate's resistance: gm2'' = N gm3 gm4 R2, and the
+  gate pole 1/(2 pi R2 Cgate) sits near 5 MHz against P2 near 1.4 MHz at 30 mA,
+  0.3 uF. At light load MP3 is off and R1 alone loads the gate.
 
 ## 3. Stage 3's mirror collapses at ss, -40 C, 1.6 V: PSRR 37 dB
 
-- Seen: PSRR at 20 kHz 37.4 dB at 30 mA, 1.6 V, ss_cold (psrr bench, stand-in
-  bias with vcas = 1.05 V).
+- Seen: PSRR at 20 kHz 37.4 dB at 30 mA, 1.6 V, ss_cold (psrr bench, stand-in bias
+  with vcas = 1.05 V).
 - Cause: MN5's drain sits at vcas less MN6's VGS; with the NMOS threshold near
-  0.85 V at ss, -40 C, MN5 had about 0.15 V and its ratio to MN4 fell from 200 to
-  87, so MN4 took 5 of stage 2's 6.5 uA and MN3 was starved (1.3 uA).
-- Fix: vcas tracks the NMOS threshold about 0.5 V above it (bias block), and
-  stage 2's source is 9 uA (I2). PSRR at 1.6 V is then 49.6 dB (ss_cold),
-  49.7 dB (ss_hot), 51.2 dB (tt), with the stand-in bias.
+  0.85 V at ss, -40 C, MN5 had about 0.15 V, its ratio to MN4 fell from 200 to 87,
+  MN4 took 5 of stage 2's 6.5 uA and MN3 was starved (1.3 uA).
+- Fix, in part: stage 2's source raised to 9 uA (I2), and vcas raised toward 0.5 V
+  above the NMOS threshold (bias block; see note 10). With an ideal 1 uA pb and
+  vcas = 1.25 V the psrr bench gives 50.9 dB at ss_cold, 1.6 V; with the bias as
+  drawn the level of pb and vcas at ss, -40 C decides it (note 10).
 
 ## 4. Outer loop at no load, 2.7 uF: margin 46 deg at ff, 125 C
 
 - Seen: outer-loop phase margin 46.4 deg at ff_hot, no load, 2.7 uF (stability
-  bench, stand-in bias), Cm = 50 pF.
+  bench, stand-in bias), with Cm = 50 pF and a 1.5 uA tail.
 - Cause: at no load the Miller loop's P2 = gm2''/(2 pi Cout) is lowest (the pass
-  device carries the divider's 20 uA alone) and sits only 2.5 times above the
+  device carries the divider's current alone) and sat only 2.5 times above the
   outer crossover.
-- Fix: Cm = 60 pF (200 um square) and I2 = 9 uA (which raises gm2'' at no load):
-  51.4 deg at ff_hot, 59.8 deg at ss_hot, 64.6 deg at tt.
+- Fix at the time: Cm = 60 pF and I2 = 9 uA. Note 5 later moved the whole
+  no-load balance; the binding case stays this one (see signoff/pending).
+
+## 5. Start-up too slow: 95 to 114 us against 100 us
+
+- Seen: settling after a 10 us supply ramp 88 to 99 us at tt and up to 114 us at
+  ss_hot (startup bench, first bias, Cm = 34 pF; whole `signoff run`, first run).
+- Cause: two parts. The soft start took 38 us to bring ss to VREF, and the outer
+  loop, which crossed at only 6 to 9 kHz (time constant 18 to 27 us), then needed
+  four time constants to come within 2%; the output lagged the ramp by the ramp
+  rate times that time constant. And on a fast ramp the Miller loop (stages 2 to
+  4 with out1 floating on Cm) lifted the output to one MN3 VGS (0.6 V) before
+  stage 1 had headroom; the soft start then held stage 1 against it until ss
+  passed fb.
+- Fix: a faster outer loop at no load, where it is slowest and least stable: the
+  divider draws 47 uA (gm4 at no load up 2.4 times), R1 = 40 kOhm (more gm2'' at
+  no load), gm1 and Cm doubled together (16 uS, 52 pF: same crossover as 8 uS and
+  26 pF, half the input noise power, the same slew rate); the outer loop now
+  crosses at 9 to 14 kHz at no load. The soft-start capacitor is 3.2 pF (0.4 V in
+  13 us at tt). Settling is 60 to 89 us over the corners, supplies, loads and
+  capacitors of the locked rows (startup bench, bias as drawn).
+- Attempts recorded: (1) Cm 34 -> 26 pF alone: faster, but no-load phase margin
+  43 deg at ff_hot; (2) faster soft start alone (CSS 46 um): 84 us at ss_hot, but
+  a 1.24 V overshoot at ss_cold, 1.6 V, 30 mA, 2.7 uF (note 6); (3) the present
+  combination.
+
+## 6. Overshoot after a current-limited start: out1 winds down
+
+- Seen: peak 1.24 to 1.36 V at ss_cold, 1.6 V, 30 mA, 2.7 uF with the faster soft
+  start (startup bench).
+- Cause: the pass device can deliver only about 90 mA there, so the 2.7 uF charges
+  slower than the ramp asks; stage 1 meanwhile pulls out1 down to ground through
+  Cm (windup), and once fb reaches VREF out1 must climb 0.4 V back to MN3's
+  threshold while the output keeps charging at full current.
+- Fix: an anti-windup clamp on out1 in stage 2 (MNf, referenced to a replica of
+  MN3, about 0.2 V below out1's working level, off in regulation). Peak 1.21 V at
+  that point (startup bench, scratch run).
+
+## 7. Slow supply ramp: the output follows VIN past 1.2 V
+
+- Seen: on a 1 ms ramp at no load the output rose with VIN to 1.27 to 1.30 V at
+  tt, ss_hot and ff_hot and stayed there (1.25 V 400 us after the ramp; startup
+  bench at tramp = 1 ms, the project's own row). The divider alone discharges
+  the output at 47 mV/ms.
+- Cause: below about VIN = 1.3 V stage 1's tail has no headroom (VREF + the pair's
+  VSG + the tail's saturation voltage). The regulator is in dropout while VIN is
+  under 1.2 V, stage 1 winds out1 down, and when VIN passes 1.2 V the starved tail
+  cannot bring out1 back before the output has followed VIN for another 80 mV.
+- Attempts recorded: (1) an under-voltage detector in stage 1 (replica, two
+  current-source inverters) pulling out1 up and ss down: the operating point no
+  longer converged at most corners (gmin and source stepping failed); (2) a
+  replica whose diode node drives a fourth input device: it let go as soon as the
+  replica conducted, when the main tail was still starved, and the overshoot
+  stayed; (3) the same with a sink of 60 % of the replica's current on that node,
+  so that it lets go only once the replica's tail is nearly saturated.
+- Fix: attempt 3 (stage 1, MP5, MP6, MN7, MP11, MN11, MN12, MP10). No overshoot
+  on 1 ms ramps at any corner (peak 1.1963 to 1.1991 V, settled 356 to 873 us
+  after the ramp's start). Cost: below the hold's threshold the output turns off,
+  so the dropout at ss_cold became 157 mV (was 102 mV), within the 300 mV limit
+  (dropout bench).
+
+## 8. The .dc benches read a state that is not the circuit's
+
+- Seen: dropout 368 mV at tt and one mismatch sample of the accuracy run at
+  0.447 V at ss_cold (whole `signoff run`, second run), against 72 mV and 1.199 V
+  in neighbouring runs.
+- Cause: the regulator's operating point failed to converge at some points of a
+  .dc sweep (gmin and source stepping), and ngspice's fallback, a 10 us transient
+  from zero, ended with the soft start still charging (ss near 0.1 V): no state of
+  the circuit. A .dc sweep with the ideal stand-in bias had no such point.
+- Fix: the accuracy and dropout benches are slow transients (the circuit starts
+  up, then VIN ramps at 4 mV/us or 0.6 mV/us), which follow the circuit itself.
+  The operating points that the psrr, noise and stability benches use converge
+  at every corner at 1.6, 2.2 and 3.6 V (checked without the fallback).
+
+## 9. The bias's pb did not follow VIN: PSRR 36 to 48 dB
+
+- Seen: PSRR at 20 kHz 47.9 dB at tt, 3.6 V and 36.4 dB at ss_cold, 1.6 V with the
+  first bias, against 63.9 and 51 dB with an ideal pb; v(pb) - v(vin) moved by
+  4 mV/V from DC to 20 kHz (psrr bench).
+- Cause: the reference current changed 2.4 %/V with VIN (mirror VDS, and
+  impact ionisation in the NMOS at pb, which carried 2.5 V), and pb's 25 to 31 fF
+  to ground-referenced nodes against its 200 kOhm.
+- Fix (bias block): cascodes on both mirrors of the reference, a drop device so
+  that no NMOS at pb sees more than 1.5 V, and a 31 fF capacitor from vin to the
+  reference's resistor that cancels pb's ripple at 20 kHz (to be re-tuned after
+  extraction). pb's ripple is now -70 to -80 dB at 20 kHz and -84 to -90 dB at DC.
+
+## 10. The bias current spreads from 0.75 to 1.47 uA over the corners
+
+- Seen: the unit current is PTAT (a weak-inversion beta multiplier): 0.75 uA at
+  ss, -40 C, 1.47 uA at ff, 125 C. At ss_cold it starves stage 2 (PSRR 41.8 dB at
+  1.6 V); at ff_hot it raises gm1 (no-load phase margin 44.7 deg at 2.7 uF; whole
+  `signoff run`, second run).
+- Fix: see the bias block's comments and signoff/pending for where it stands.
+
+## 11. Convergence of the operating point at ss, -40 C
+
+- Seen: the stability bench's operating point failed at ss_cold (no margin printed).
+- Cause: nodes held by currents of tens of nA (the bias's start-up pull-up, the
+  soft start) leave the matrix nearly singular at -40 C.
+- Fix: `rshunt = 1e12` in the sign-off configuration's spice options: 1.6 pA at
+  1.6 V on every node, against 55 nA in the smallest branch.
+
+## 12. Bench defects found by the known-answer tests
+
+- The stability deck divided by the current into the loop side, which is zero for
+  a unilateral break: the return ratio is now written without that division.
+- The load-step and power-cycle decks measured in fixed windows, not in windows
+  that follow their step parameters: now they do.
+- The dropout deck printed vout_head_v only when it found the 2% point; it is now
+  printed in every case, and a sweep that never falls 2% prints a note and no
+  vdo_mv.
