@@ -38,14 +38,14 @@ pending:
 table:
 	$(PYTHON) tools/table.py --values build/signoff/kaudro/spec/values.csv \
 	  --limits signoff/kaudro.limits.toml --config signoff/kaudro.toml \
-	  --pending signoff/pending --run "$(RUN_NAME)" --out build/results.md
+	  --pending signoff/pending --run "$(RUN_NAME)" --margins phase_margin --out build/results.md
 	@echo "table written to build/results.md"
 
 # after a whole run: the README's table of results, rewritten in place
 readme:
 	$(PYTHON) tools/table.py --values build/signoff/kaudro/spec/values.csv \
 	  --limits signoff/kaudro.limits.toml --config signoff/kaudro.toml \
-	  --pending signoff/pending --run "$(RUN_NAME)" --splice README.md
+	  --pending signoff/pending --run "$(RUN_NAME)" --margins phase_margin --splice README.md
 
 clean:
 	rm -rf build

@@ -2,18 +2,20 @@
 *
 * The reference current is read as the voltage across the beta multiplier's
 * resistor (xbias node nr, the resistor's top; its foot is gnd), so no source is
-* added to the block. ibias_ratio = v(nr) in the transient / v(nr) in the forced
-* operating point, at the same corner and VIN = vdd. Nothing is printed when the
-* forced point's current is below a tenth of the design value (1 uA through about
-* 80 kOhm at tt), so a reference stuck at zero cannot pass as 0/0.
+* added to the block: it carries the reference's PTAT part IP, which sets the
+* whole (the CTAT part is a VGS over a second resistor, fed from IP's mirror).
+* ibias_ratio = v(nr) in the transient / v(nr) in the forced operating point, at
+* the same corner and VIN = vdd. Nothing is printed when the forced point's current
+* is below a tenth of the design value (IP = 0.62 uA through 156 kOhm at tt), so a
+* reference stuck at zero cannot pass as 0/0.
 * VIN has a DC value of vdd for the operating point and a ramp from 0 for the
 * transient, whose own starting point is therefore the unpowered state.
 .include ../cells/driver.spice
 .include ../cells/kaudro_loop.spice
 .include ../cells/kaudro.spice
 .param iload=30m cout=1u esr=0 tramp=10u
-* design value of the reference current and of its resistor at tt
-.param ibias_design=1u rbias_design=80k
+* design value of the current in the reference's resistor (IP) and of that resistor at tt
+.param ibias_design=0.62u rbias_design=156k
 .csparam vnr_min={0.1*ibias_design*rbias_design}
 .csparam tmeas={tramp+20u}
 .csparam tstop={tramp+25u}
@@ -35,13 +37,15 @@ rload vout 0 {1.2/iload}
 * the started state, for the forced operating point (it cannot reach the
 * unpowered start of the transient, where VIN is 0 and every node sits at 0),
 * with the reference's cascode nodes: MP2's drain nd1, MN2's drain nd2, MN2C's
-* drain nx and the cascode gates vcp (MP2C) and vg2 (MN2D)
-.nodeset v(vin)={vdd} v(xdut.xl.pb)={vdd-0.85} v(xdut.xl.xbias.ng)=0.6
-+ v(xdut.xl.xbias.nr)=0.08 v(xdut.xl.xbias.nst)=0 v(xdut.xl.vcas)=1.08
+* drain nx and the cascode gates vcp (MP2C) and vg2 (MN2D), and the CTAT part's
+* nodes: MNA's drain nga and the top of its resistor, nrc
+.nodeset v(vin)={vdd} v(xdut.xl.pb)={vdd-0.82} v(xdut.xl.xbias.ng)=0.64
++ v(xdut.xl.xbias.nr)=0.097 v(xdut.xl.xbias.nst)=0 v(xdut.xl.vcas)=1.22
 + v(xdut.xl.ss)={min(vdd-0.1,1.4)}
-+ v(xdut.xl.xbias.nd1)={vdd-0.33} v(xdut.xl.xbias.nd2)=0.39
-+ v(xdut.xl.xbias.nx)={min(vdd-0.87,1.37)} v(xdut.xl.xbias.vcp)={vdd-1.19}
-+ v(xdut.xl.xbias.vg2)={min(vdd,2.33)}
++ v(xdut.xl.xbias.nd1)={vdd-0.35} v(xdut.xl.xbias.nd2)=0.52
++ v(xdut.xl.xbias.nx)={min(vdd-0.87,1.45)} v(xdut.xl.xbias.vcp)={vdd-1.2}
++ v(xdut.xl.xbias.vg2)={min(vdd,2.43)}
++ v(xdut.xl.xbias.nga)=1.12 v(xdut.xl.xbias.nrc)=0.45
 * a 1 TOhm shunt on every node (1.6 pA at 1.6 V, far below the start-up's nA):
 * without it the forced operating point fails to converge at ss, -40 C, 1.6 V
 * and falls back to the unpowered state

@@ -248,3 +248,50 @@ def test_splice_needs_one_pair_of_markers(run_script, tmp_path, body):
     result = run_table(run_script, more=("--splice", readme))
     assert result.returncode != 0
     assert readme.read_text() == body
+
+
+def margins_values(tmp_path, lines):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\n" + "".join(line + "\n" for line in lines))
+    return values
+
+
+def test_margins_lists_both_loops_in_print_order(run_script, tmp_path):
+    """Two settings, the outer loop lower at one and the Miller loop lower at the other: the
+    columns keep the bench's order (outer first), they are not sorted by value; settings sort by
+    number (100u before 1m before 30m), and a corner other than tt is left out."""
+    values = margins_values(tmp_path, [
+        "phase_margin,tt cout=0.3u esr=0 iload=30m,61.5,deg,schematic",
+        "phase_margin,tt cout=0.3u esr=0 iload=30m,48.25,deg,schematic",
+        "phase_margin,tt cout=0.3u esr=0 iload=100u,47.5,deg,schematic",
+        "phase_margin,tt cout=0.3u esr=0 iload=100u,70.125,deg,schematic",
+        "phase_margin,tt cout=0.3u esr=0 iload=1m,80,deg,schematic",
+        "phase_margin,tt cout=0.3u esr=0 iload=1m,81,deg,schematic",
+        "phase_margin,ff_hot cout=0.3u esr=0 iload=30m,12,deg,schematic",
+        "phase_margin,ff_hot cout=0.3u esr=0 iload=30m,13,deg,schematic",
+    ])
+    done = run_table(run_script, values=values, limits=ROOT / "signoff/kaudro.limits.toml",
+                     config=ROOT / "signoff/kaudro.toml", pending=None, more=["--margins", "phase_margin"])
+    assert done.returncode == 0, done.stderr
+    lines = [line for line in done.stdout.splitlines() if line.startswith("| 0.3u")]
+    assert lines == ["| 0.3u | 0 | 100u | 47.5 | 70.12 |",
+                     "| 0.3u | 0 | 1m | 80 | 81 |",
+                     "| 0.3u | 0 | 30m | 61.5 | 48.25 |"]
+    assert "| 12 |" not in done.stdout
+
+
+@pytest.mark.parametrize("count", [1, 3])
+def test_margins_needs_two_values_a_setting(run_script, tmp_path, count):
+    values = margins_values(tmp_path, ["phase_margin,tt cout=0.3u esr=0 iload=0,60,deg,schematic"] * count)
+    done = run_table(run_script, values=values, limits=ROOT / "signoff/kaudro.limits.toml",
+                     config=ROOT / "signoff/kaudro.toml", pending=None, more=["--margins", "phase_margin"])
+    assert done.returncode != 0
+    assert "expected 2" in done.stderr
+    assert done.stdout == ""
+
+
+def test_margins_of_an_unknown_row_fails(run_script, tmp_path):
+    values = margins_values(tmp_path, ["phase_margin,tt cout=0.3u esr=0 iload=0,60,deg,schematic"] * 2)
+    done = run_table(run_script, values=values, limits=ROOT / "signoff/kaudro.limits.toml",
+                     config=ROOT / "signoff/kaudro.toml", pending=None, more=["--margins", "no_such_row"])
+    assert done.returncode != 0

@@ -29,6 +29,10 @@ View: the netlist column of the row's values (schematic, configured, layout).
         --limits signoff/kaudro.limits.toml --config signoff/kaudro.toml \\
         --pending signoff/pending --run "NAME" [--out FILE | --splice README.md]
 
+With --margins ROW a second table lists that row's figures at tt for each `at`
+setting, two a line (the outer loop's and the Miller loop's phase margin, in the
+order the stability bench prints them).
+
 With --splice the table replaces what stands between the lines
 <!-- results:begin --> and <!-- results:end --> of that file, which must hold each
 marker once, in that order.
@@ -235,6 +239,9 @@ def arguments(argv):
     parser.add_argument("--pending", help="the pending list")
     parser.add_argument("--run", required=True, help="the run's name, printed in the table")
     parser.add_argument("--out", help="write here rather than to standard output")
+    parser.add_argument("--margins", metavar="ROW",
+                        help="also list this row's figures at tt one line per `at` setting, as pairs "
+                             "(outer loop, Miller loop) in the order the bench printed them")
     parser.add_argument("--splice", help="rewrite the block between the markers "
                         f"'{BEGIN}' and '{END}' of this file (the README) in place")
     return parser.parse_args(argv)
@@ -254,6 +261,54 @@ def splice(path, text):
     return head + BEGIN + "\n" + text + END + tail
 
 
+def number_of(text):
+    """A SPICE number with its scale suffix (30m, 2.7u, 0) as a float, for sorting."""
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+    for suffix in sorted(scale, key=len, reverse=True):
+        if text.lower().endswith(suffix):
+            return float(text[: -len(suffix)]) * scale[suffix]
+    return float(text)
+
+
+def margins_table(spec, run):
+    """The row's values at tt, one line per `at` setting with its two figures (outer, Miller).
+
+    The stability bench prints pm_deg for the outer loop, then for the Miller loop, so each
+    setting must have exactly two values, in that order; anything else is an error."""
+    pairs = {}
+    for value, where, _ in spec.values:
+        words = where.split()
+        if words[0] != TYPICAL:
+            continue
+        pairs.setdefault(where, []).append(value)
+    if not pairs:
+        raise TableError(f"no value of {spec.name} at {TYPICAL}")
+    keys = set()
+    settings = []
+    for where, values in pairs.items():
+        if len(values) != 2:
+            raise TableError(f"{spec.name} at {where!r}: {len(values)} values, expected 2 (outer, Miller)")
+        try:
+            at = dict(word.split("=", 1) for word in where.split()[1:])
+        except ValueError:
+            raise TableError(f"{spec.name}: can't read the settings of {where!r}") from None
+        keys.update(at)
+        settings.append((at, values))
+    names = sorted(keys)
+    try:
+        settings.sort(key=lambda item: tuple(number_of(item[0].get(name, "0")) for name in names))
+    except ValueError:
+        raise TableError(f"{spec.name}: a setting is not a number") from None
+    unit = f" ({spec.unit})" if spec.unit else ""
+    lines = [f"{spec.name} at {TYPICAL}, each loop{unit}, from the sign-off run {run}:", "",
+             "| " + " | ".join(names) + " | outer loop | Miller loop |",
+             "|" + "---|" * (len(names) + 2)]
+    for at, (outer, miller) in settings:
+        words = [at.get(name, "") for name in names] + [f"{outer:.4g}", f"{miller:.4g}"]
+        lines.append("| " + " | ".join(map(cell, words)) + " |")
+    return "\n".join(lines) + "\n"
+
+
 def build(args):
     """The table's text; raises TableError."""
     if not args.run.strip():
@@ -261,7 +316,13 @@ def build(args):
     specs = spec_rows([args.limits] + ([args.config] if args.config else []))
     read_values(args.values, specs)
     keys = read_pending(args.pending) if args.pending else []
-    return table(specs, keys, design_name(args.config, args.limits), args.run.strip())
+    text = table(specs, keys, design_name(args.config, args.limits), args.run.strip())
+    if args.margins:
+        chosen = [spec for spec in specs if spec.name == args.margins]
+        if not chosen:
+            raise TableError(f"no [[spec]] row is named {args.margins!r}")
+        text += "\n" + margins_table(chosen[0], args.run.strip())
+    return text
 
 
 def main(argv=None):

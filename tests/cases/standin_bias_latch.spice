@@ -7,7 +7,7 @@
 * sits at 83 mV: ibias_ratio = 0.
 * The hierarchy mirrors the product's where the bias bench probes it and sets
 * nodes: kaudro > xl (kaudro_loop) > xbias (bias), nets pb, vcas, ss, ng, nst,
-* nd1, nd2, nx, vcp, vg2.
+* nd1, nd2, nx, vcp, vg2, nga, nrc.
 .subckt bias vin gnd pb vcas iss
 bt nt gnd v = 0.083*min(max(v(vin), 0)/1.5, 1)*min(max(v(nr) - 0.03, 0)/0.02, 1)   ; 83 mV if started, else 0
 rt nt nr 1k                             ; with ct: tau = 1 us
@@ -22,6 +22,8 @@ rnd2 nd2 gnd 1meg
 rnx nx gnd 1meg
 rvcp vcp gnd 1meg
 rvg2 vg2 gnd 1meg
+rnga nga gnd 1meg
+rnrc nrc gnd 1meg
 .ends bias
 .subckt kaudro_loop vin vout vref gnd fb_div fb_amp cmb
 xbias vin gnd pb vcas ss bias

@@ -7,7 +7,7 @@
 * and ibias_ratio is the bracket: 0.937 at tramp = 10 us, vdd = 3.3 V.
 * The hierarchy mirrors the product's where the bias bench probes it and sets
 * nodes: kaudro > xl (kaudro_loop) > xbias (bias), nets pb, vcas, ss, ng, nst,
-* nd1, nd2, nx, vcp, vg2.
+* nd1, nd2, nx, vcp, vg2, nga, nrc.
 .subckt bias vin gnd pb vcas iss
 bt nt gnd v = 0.083*min(max(v(vin), 0)/1.5, 1)   ; target: 83 mV, reached at VIN = 1.5 V
 rt nt nr 10k                            ; with ct: tau = 10 us
@@ -22,6 +22,8 @@ rnd2 nd2 gnd 1meg
 rnx nx gnd 1meg
 rvcp vcp gnd 1meg
 rvg2 vg2 gnd 1meg
+rnga nga gnd 1meg
+rnrc nrc gnd 1meg
 .ends bias
 .subckt kaudro_loop vin vout vref gnd fb_div fb_amp cmb
 xbias vin gnd pb vcas ss bias

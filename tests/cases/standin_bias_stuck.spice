@@ -3,7 +3,7 @@
 * transient, so the bias bench must print no ibias_ratio (0/0 cannot pass).
 * The hierarchy mirrors the product's where the bias bench probes it and sets
 * nodes: kaudro > xl (kaudro_loop) > xbias (bias), nets pb, vcas, ss, ng, nst,
-* nd1, nd2, nx, vcp, vg2.
+* nd1, nd2, nx, vcp, vg2, nga, nrc.
 .subckt bias vin gnd pb vcas iss
 rnr nr gnd 83k                          ; no current: nr at 0 V
 rpb pb gnd 1meg                         ; the bench's nodeset nets, held at 0 V: no role here
@@ -16,6 +16,8 @@ rnd2 nd2 gnd 1meg
 rnx nx gnd 1meg
 rvcp vcp gnd 1meg
 rvg2 vg2 gnd 1meg
+rnga nga gnd 1meg
+rnrc nrc gnd 1meg
 .ends bias
 .subckt kaudro_loop vin vout vref gnd fb_div fb_amp cmb
 xbias vin gnd pb vcas ss bias

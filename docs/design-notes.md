@@ -145,19 +145,38 @@ the note names a whole `signoff run`.
 
 ## 10. The bias current spreads from 0.75 to 1.47 uA over the corners
 
-- Seen: the unit current is PTAT (a weak-inversion beta multiplier): 0.75 uA at
-  ss, -40 C, 1.47 uA at ff, 125 C. At ss_cold it starves stage 2 (PSRR 41.8 dB at
-  1.6 V); at ff_hot it raises gm1 (no-load phase margin 44.7 deg at 2.7 uF; whole
-  `signoff run`, second run).
-- Fix: see the bias block's comments and signoff/pending for where it stands.
+- Seen: the unit current was PTAT (a weak-inversion beta multiplier, n UT ln 8 / R):
+  0.75 uA at ss, -40 C, 1.47 uA at ff, 125 C. At ss_cold it starved stage 2 (PSRR
+  41.8 dB at 1.6 V); at ff_hot it raised gm1 (no-load phase margin 44.7 deg at
+  2.7 uF; whole `signoff run`, second run). vcas sat only 0.34 V above the NMOS
+  threshold at ss, -40 C (note 3).
+- Fix (bias block): a CTAT current, MNA's VGS across a 1.09 MOhm rppd, added to
+  the PTAT one in pb's diode, leaning slightly CTAT to save resistor area (4800
+  um2 of rppd in all); the vcas diode lengthened to 1u/16u. Unit current 0.91 to
+  1.04 uA and vcas 1.16 to 1.27 V over the corners; PSRR at 20 kHz 49.3 to 52.6 dB
+  at 1.6 V; no-load phase margin 47.8 deg at ff_hot, 2.7 uF (whole `signoff run`,
+  fourth run).
+- Failures on the way: the CTAT branch first lacked headroom at ss, -40 C, 1.6 V
+  (pb ripple -36 dB, PSRR 35 dB) until MNA went to deep weak inversion with a wider
+  follower; a wider drop device put its junction capacitance on pb (ripple -65 dB
+  at 1.6 V) and was put back, with the cancelling capacitor re-tuned.
+- Left: the current now falls 8% at 125 C, which slows stage 1 at ss_hot: start-up
+  settles in 95.9 us there against the 100 us limit (soft-start source then
+  widened to 1u/4u: 99.1 -> 95.9 us).
 
-## 11. Convergence of the operating point at ss, -40 C
+## 11. Convergence of the operating point at ss, -40 C (and a .dc sweep)
 
 - Seen: the stability bench's operating point failed at ss_cold (no margin printed).
 - Cause: nodes held by currents of tens of nA (the bias's start-up pull-up, the
   soft start) leave the matrix nearly singular at -40 C.
 - Fix: `rshunt = 1e12` in the sign-off configuration's spice options: 1.6 pA at
-  1.6 V on every node, against 55 nA in the smallest branch.
+  1.6 V on every node, against 48 nA in the smallest branch.
+- Later, a .dc sweep of VIN at 30 mA failed at single points (1.548 V at tt,
+  1.73 V at ss_cold; 1.692 V with the flatter bias): below VIN = vcas + VT the
+  start-up pull-up MPU1 turns off and leaves its node npu to picoampere leakage.
+  Fix (bias block): MLK, a 1.4 nA sink on npu that is off while the reference is
+  off. The sweep then has no such point at any corner, and the operating point
+  converges without the fallback at every corner at 1.6, 2.2 and 3.6 V.
 
 ## 12. Bench defects found by the known-answer tests
 
