@@ -63,6 +63,8 @@ Against the limits of the case: A2 >= 2 at 30 mA holds at every corner (2.29 at
 ss_cold); the positive loop's gain is 0 (no tracking part); the out2 and gate
 poles stay above the Miller loop's P2 at every load, shown by the Miller loop's
 phase margin at every locked load, Cout and ESR (row ``phase_margin``): 55.4 deg
-at worst at 30 mA, 0.3 uF (ss_hot), 58.6 deg at tt at 100 uA, 0.3 uF. Status:
-fixed, by a different structure than the case suggested (no tracking at all
-rather than an MN3 whose strength rises with load).
+at worst at 30 mA, 0.3 uF (ss_hot), 58.6 deg at tt at 100 uA, 0.3 uF. The case
+stays as the project's row ``stage2_gain_30m`` (A2 at 30 mA at least 2, at every
+corner, from the opt bench). Status: fixed, by a different structure than the
+case suggested (no tracking at all rather than an MN3 whose strength rises with
+load).

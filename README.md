@@ -20,7 +20,7 @@ in the bias block, brings the output up in regulation.
  ss ───┤   pair)    │    │      diode MN4)     cascode MN6)     10 mm)     │
        │            │    └──── Cm: top plate on out1, lower plate cmb ◄────┤
        └────────────┴──────────────────── divider x1/3, C2 ∥ RF1, C3 ∥ RF2 ◄┘
- bias: beta multiplier + start-up ──► pb (PMOS sources), vcas (stage-3 cascode), ss (soft start)
+ bias: beta multiplier + CTAT + start-up ──► pb (PMOS sources), vcas (stage-3 cascode), ss (soft start)
 ```
 
 ## Results
@@ -156,7 +156,8 @@ phase_margin at tt, each loop (deg), from the sign-off run 2026-12-24 at commit 
 - signoff/: kaudro.limits.toml (an equal copy of the locked limits),
   kaudro.toml (cells, benches, the project's own rows), pending.
 - tools/table.py: the table of results. tests/: pytest suite; tests/cases/ holds
-  the inputs it writes.
+  the inputs it writes (stand-ins with known answers, sample data);
+  tests/faults/ the planted faults that signoff applies to a copy of the project.
 - docs/design-notes.md: each design failure met, with cause and fix.
   docs/review.md: the design review's findings and the run or test that answers
   each. doc/design_review.rst: the cases of the second review of the plan.
