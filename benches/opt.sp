@@ -1,9 +1,10 @@
 * opt: the driver's operating point at no load and at 30 mA, for the design
 * review's table and the project's row stage2_gain_30m (no locked row reads it).
 * Prints, for each load, stage 2's source current I2 (MP4), MN3's and MN4's
-* currents, stage 3's current I5 (MN5), the effective mirror ratio N = I5 / I4, stage 2's gain A2 = gm3 / gm4(MN4), MP3's
-* current, and the pass device's VSG (the gate's offset from VIN: with no load it
-* shows how far MN5 and MN6 hold the gate below VIN, design review DR9).
+* currents, stage 3's current I5 (MN5), the effective mirror ratio N = I5 / I4,
+* stage 2's gain A2 = gm3 / gm(MN4), MP3's current, and the pass device's VSG (the
+* gate's offset from VIN: with no load it shows how far MN5 and MN6 hold the gate
+* below VIN, design review DR9).
 * Device currents are read from the schematic's instance names. Each figure's name
 * ends in its load (_0 or _30m).
 .include ../cells/driver.spice
