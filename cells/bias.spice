@@ -46,7 +46,7 @@
 * from vin (fast ramps); once the reference runs, MDET (a copy of MN1) pulls nst
 * to ground. The VGS-over-R2 loop has no state of its own without pb: MPA feeds it.
 * Block current at tt, 3.6 V: 4.0 uA (reference 2.1, MNA 0.13, vcas 1, MP2C gate
-* 0.25, MN2D gate 0.25, soft start 0.1, start-up pull-up 0.06; IC is inside the
+* 0.25, MN2D gate 0.25, soft start 0.13, start-up pull-up 0.06; IC is inside the
 * reference's 2.1).
 * Resistors: R 600 squares (156 kOhm), R2 4200 squares (1.09 MOhm), w = 1 um:
 * 4800 um^2 of rppd.
