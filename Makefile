@@ -1,51 +1,67 @@
-# Kaudro: build, simulate and sign off.
-#   make sim     the whole regulator at tt (signoff sim, one bench, one corner)
-#   make test    signoff run on every configuration in signoff/, then the pytest suite
-#   make table   regenerate the README's table of results from the last whole run
-# Required tools: signoff, ngspice (45, with OSDI), the IHP SG13G2 kit under
-# $PDK_ROOT, python3 with numpy, scipy, pytest and matplotlib.
+# Kaudro: simulate, test and sign off
 
-PYTHON    ?= python3
-SIGNOFF   ?= signoff
+SIGNOFF    ?= signoff
+PYTHON_EXE ?= /opt/eda/bin/python
+RUN_NAME   ?= make test
+VENV       := build/venv
+PYTHON     := $(VENV)/bin/python
+SPEC       := build/signoff/kaudro/spec
 # every configuration in signoff/, less the included limits files
-CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-RUN_NAME  ?= make test
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test signoff pytest table readme pending clean
+.PHONY: all sim venv test pytest layout signoff table readme pending clean crossings
+
+# the steps of test run in the order they are listed
+.NOTPARALLEL:
 
 all: test
 
-sim:
+sim: layout
 	$(SIGNOFF) sim signoff/kaudro.toml regulate --corner tt
 
-# signoff's last line is the verdict; it exits non-zero on SIGNOFF FAIL or ERROR.
-signoff:
-	@set -e; for c in $(CONFIGS); do \
-	  echo "== signoff run $$c"; \
-	  $(SIGNOFF) run $$c; \
-	done
+venv: $(VENV)/.done
 
-pytest:
+$(VENV)/.done:
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir \
+	  numpy scipy pytest matplotlib klayout
+	touch $@
+
+# pytest first: it takes a minute or two and catches a broken bench or script
+# before the long sign-off run
+test: pytest layout signoff table pending
+
+pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-test: signoff pytest table pending
+layout:
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/driver.py build/layout/driver.gds
 
-# the one list of what is not met yet
+# signoff runs the post scripts as python3, so the venv's comes first on PATH;
+# its last line is the verdict and it exits non-zero on SIGNOFF FAIL or ERROR
+signoff: venv layout
+	@set -e; for c in $(CONFIGS); do \
+	  echo "== signoff run $$c"; \
+	  PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(SIGNOFF) run $$c; \
+	done
+
 pending:
 	@echo "== signoff/pending: what is not met yet"
 	@cat signoff/pending
 
 table:
-	$(PYTHON) tools/table.py --values build/signoff/kaudro/spec/values.csv \
-	  --limits signoff/kaudro.limits.toml --config signoff/kaudro.toml \
-	  --pending signoff/pending --run "$(RUN_NAME)" --margins phase_margin --out build/results.md
+	python3 tools/table.py --spec $(SPEC) --run "$(RUN_NAME)" --out build/results.md
 	@echo "table written to build/results.md"
 
-# after a whole run: the README's table of results, rewritten in place
+# after a whole run, the README's table of results rewritten in place
 readme:
-	$(PYTHON) tools/table.py --values build/signoff/kaudro/spec/values.csv \
-	  --limits signoff/kaudro.limits.toml --config signoff/kaudro.toml \
-	  --pending signoff/pending --run "$(RUN_NAME)" --margins phase_margin --splice README.md
+	python3 tools/table.py --spec $(SPEC) --run "$(RUN_NAME)" --splice README.md
 
 clean:
 	rm -rf build
+
+# each block's short benches at the crossings of the ranges, outside CI: the record
+# goes to doc/crossings.md
+crossings: venv layout
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" python3 tools/crossings.py --out doc/crossings.md

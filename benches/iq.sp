@@ -1,6 +1,5 @@
-* iq: ground current with no load (the divider's current alone), from a settled
-* transient: the input current averaged over 100 us once the regulator has
-* started (a failed operating point would leave the self-biased loops anywhere).
+* iq: ground current with no load, from a settled transient
+* A transient rather than an operating point, because a failed operating point leaves the self-biased loops anywhere.
 .include ../cells/driver.spice
 .include ../cells/kaudro_loop.spice
 .include ../cells/kaudro.spice
@@ -15,15 +14,16 @@ resr nesr 0 {esr+1u}
 .if (iload > 0)
 rload vout 0 {1.2/iload}
 .endif
+
 * the load current as a node voltage, for the control block
 vil nil 0 {iload}
 ril nil 0 1meg
+
 .control
 save i(vsup) v(vout) v(nil)
 tran 100n 400u 0 500n
 meas tran iin avg i(vsup) from=300u to=400u
 meas tran vout_v avg v(vout) from=300u to=400u
-* load current of the 1.2 V / iload resistor at the measured output
 let iout = vout_v*v(nil)[0]/1.2
 let ignd_ua = (-iin - iout)*1e6
 echo "ignd_ua = $&ignd_ua"

@@ -1,6 +1,5 @@
-* noise: output noise density at 10 kHz, 30 mA, 1 uF, from .noise on the transistors
-* The reference and its 1 kOhm source resistance are noiseless here (noisy=0), so
-* the figure is the regulator's own noise. Load: a current sink (noiseless).
+* noise: output noise density at 10 kHz, 30 mA, 1 uF
+* The reference's 1 kOhm is noiseless (noisy=0), so the figure is the regulator's own.
 .include ../cells/driver.spice
 .include ../cells/kaudro_loop.spice
 .include ../cells/kaudro.spice
@@ -15,10 +14,31 @@ resr nesr 0 {esr+1u}
 .if (iload > 0)
 iload vout 0 {iload}
 .endif
+
 .control
 op
-noise v(vout) vsup lin 1 10k 10k 1
-let vn_10k_nv = onoise_spectrum*1e9
-echo "vn_10k_nv = $&vn_10k_nv"
+let vout_op_v = v(vout)
+* The regulator has a second DC solution with its bias off, and Newton's path to
+* the running one is fragile at ss, -40 C: retry with weaker shunts first.
+if vout_op_v < 1.176 | vout_op_v > 1.224
+  option rshunt=1e10
+  op
+  let vout_op_v = v(vout)
+end
+if vout_op_v < 1.176 | vout_op_v > 1.224
+  option rshunt=1e11
+  op
+  let vout_op_v = v(vout)
+end
+echo "vout_op_v = $&vout_op_v"
+
+* only in regulation
+if vout_op_v >= 1.176 & vout_op_v <= 1.224
+  noise v(vout) vsup lin 1 10k 10k 1
+  let vn_10k_nv = onoise_spectrum*1e9
+  echo "vn_10k_nv = $&vn_10k_nv"
+else
+  echo "note: output at the operating point outside 1.176 to 1.224 V, so no noise figure"
+end
 .endc
 .end

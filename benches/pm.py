@@ -1,36 +1,4 @@
-"""Phase margins of Kaudro's two loops from the loop-gain data of the stability bench.
-
-The stability deck (benches/stability.sp) breaks each loop at one point, injects
-there by Tian's method and writes the return ratio T(f) with ngspice's wrdata:
-outer.txt for the outer loop and miller.txt for the Miller loop, one line
-"freq re im" per frequency, log-spaced. T is positive real at low frequency for a
-negative loop.
-
-The phase margin of a loop is the smallest, over every frequency where |T| crosses
-1 (rising or falling), of 180 - |arg T|, with arg T wrapped to (-180, 180]. A
-crossing lies between two samples: ln|T| is interpolated linearly in ln f to find
-it, and the phase, unwrapped along frequency, is interpolated at the same place and
-then wrapped. The Miller loop is band-pass, so it crosses twice; the lower margin
-binds.
-
-One rule goes beyond the crossings: a loop that is positive feedback at its lowest
-frequency (Re T < 0) with |T| >= 1 there latches whatever its phase does higher up,
-so that lowest sample counts as a crossing too, and its margin, 180 - |arg T| (near
-0 for a negative real T), binds.
-
-Run after the deck, from the project's root:
-    python3 benches/pm.py [OUTER MILLER]
-The files default to outer.txt and miller.txt in $SIGNOFF_DIR (the current folder
-when it is unset). It prints, one a line:
-    pm_deg = <outer loop>
-    pm_deg = <Miller loop>
-    fc_outer_hz = <frequency of the outer loop's binding crossing>
-    fc_miller_hz = <frequency of the Miller loop's binding crossing>
-    gain_outer_db = <|T| of the outer loop at its lowest frequency>
-The two pm_deg lines are told apart by their order alone, so any failure (a missing,
-empty or garbled file, a NaN, frequencies out of order, a loop whose |T| never
-crosses 1) prints no figure at all: a message on stderr and exit status 1.
-"""
+"""Phase margins of the outer and the Miller loop from the stability deck's outer.txt and miller.txt."""
 
 import math
 import os
@@ -47,6 +15,9 @@ class LoopError(Exception):
 def read_loop(path):
     """(f, T) from a wrdata file of "freq re im" lines; raises LoopError on bad data."""
     path = Path(path)
+    if not path.exists():
+        raise LoopError(f"{path}: missing (the stability deck writes no loop data when the output's operating "
+                        "point is outside 1.176 to 1.224 V; see its log)")
     try:
         text = path.read_text()
     except OSError as error:
@@ -83,6 +54,8 @@ def wrap_deg(phase):
 
 def unity_crossings(freq, loop):
     """[(f, arg T in degrees, wrapped)] at every place where |T| crosses 1."""
+    # ln|T| is interpolated in ln f; the phase is unwrapped first, because two
+    # samples either side of -180 deg would otherwise interpolate to near 0
     level = np.log(np.abs(loop))
     logf = np.log(freq)
     phase = np.degrees(np.unwrap(np.angle(loop)))
@@ -99,6 +72,8 @@ def unity_crossings(freq, loop):
 
 def positive_at_dc(freq, loop):
     """[(f, arg T)] at the lowest frequency if the loop is positive feedback there with |T| >= 1."""
+    # Such a loop latches whatever its phase does higher up, so its lowest sample
+    # counts as a crossing too.
     if loop[0].real < 0 and abs(loop[0]) >= 1:
         return [(freq[0], wrap_deg(math.degrees(np.angle(loop[0]))))]
     return []
@@ -126,6 +101,8 @@ def data_paths(argv, environ):
 
 def figures(outer_path, miller_path):
     """The lines to print, in order; raises LoopError on any failure."""
+    # The two pm_deg lines are told apart by their order alone, so any failure
+    # must print no figure at all.
     outer_f, outer_t = read_loop(outer_path)
     miller_f, miller_t = read_loop(miller_path)
     pm_outer, fc_outer = phase_margin(outer_f, outer_t, "outer")

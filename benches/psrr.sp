@@ -1,6 +1,5 @@
-* psrr: supply rejection at 30 mA, 1 uF: 20 log(v(vin)/v(vout)) at the pins
-* AC on VIN (through the 0.1 Ohm source resistance); VREF through 1 kOhm; the load
-* is a current sink of iload (none at iload = 0).
+* psrr: supply rejection at the pins, 30 mA, 1 uF
+* AC on the supply behind its 0.1 Ohm; the load is a current sink of iload.
 .include ../cells/driver.spice
 .include ../cells/kaudro_loop.spice
 .include ../cells/kaudro.spice
@@ -15,12 +14,33 @@ resr nesr 0 {esr+1u}
 .if (iload > 0)
 iload vout 0 {iload}
 .endif
+
 .control
 save v(vin) v(vout)
 op
-ac dec 20 100 10meg
-let ps = 20*log10(abs(v(vin)/v(vout)))
-meas ac psrr_20k_db find ps at=20k
-meas ac psrr_1m_db find ps at=1meg
+let vout_op_v = v(vout)
+* The regulator has a second DC solution with its bias off, and Newton's path to
+* the running one is fragile at ss, -40 C: retry with weaker shunts first.
+if vout_op_v < 1.176 | vout_op_v > 1.224
+  option rshunt=1e10
+  op
+  let vout_op_v = v(vout)
+end
+if vout_op_v < 1.176 | vout_op_v > 1.224
+  option rshunt=1e11
+  op
+  let vout_op_v = v(vout)
+end
+echo "vout_op_v = $&vout_op_v"
+
+* a small-signal figure means nothing unless the loop is in regulation
+if vout_op_v >= 1.176 & vout_op_v <= 1.224
+  ac dec 20 100 10meg
+  let ps = 20*log10(abs(v(vin)/v(vout)))
+  meas ac psrr_20k_db find ps at=20k
+  meas ac psrr_1m_db find ps at=1meg
+else
+  echo "note: output at the operating point outside 1.176 to 1.224 V, so no rejection figure"
+end
 .endc
 .end

@@ -1,8 +1,5 @@
 * regulate: Kaudro powers up from its supply and holds its output, 30 mA, 1 uF
-* VIN ramps 0 -> vdd in tramp; the bias starts, the soft start ramps the output,
-* then the output is averaged over 100 us of steady operation. ripple_mv is the
-* peak-to-peak output over the same window: it shows any oscillation.
-* Load: a resistor of 1.2 V / iload (none at iload = 0).
+* ripple_mv is the peak-to-peak output in steady operation, so it shows any oscillation.
 .include ../cells/driver.spice
 .include ../cells/kaudro_loop.spice
 .include ../cells/kaudro.spice
@@ -17,6 +14,7 @@ resr nesr 0 {esr+1u}
 .if (iload > 0)
 rload vout 0 {1.2/iload}
 .endif
+
 .control
 save v(vout)
 tran 100n 300u 0 200n

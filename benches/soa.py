@@ -1,45 +1,4 @@
-"""Safe operating area of Kaudro's MOS devices over a transient run.
-
-Every sg13_hv_nmos and sg13_hv_pmos must keep |VGS| <= 3.3 V and |VDS| <= 3.6 V in
-the start-up, dropout and load-step runs. Each of those decks ends with `save all`,
-`set filetype=ascii` and `write soa.raw`, so $SIGNOFF_DIR holds an ngspice ASCII raw
-file with every node voltage, beside the netlist that ran: run.sp (the top level and
-the project's own subcircuits) and cells.spice (the leaf cells).
-
-How:
-1. Read the netlists: comments ('*' and ';' lines, ';' and a '$' after a blank
-   inline), '+' continuations, .control blocks skipped, case folded. Each .subckt
-   gives its ports; each x-line inside it an instance: the nodes, then the
-   subcircuit's name, then name=value parameters. Lines outside any .subckt are the
-   top level. No .include is followed (the kit's model files would define the
-   devices' own subcircuits).
-2. Flatten from the top-level instances. Inside instance xa.xb a local net n is
-   xa.xb.n and a port takes the parent's net; 0 and gnd (when not a port) and nets
-   named in .global keep their names, and 0 and gnd are ground, 0 V. An instance of
-   a subcircuit that the files do not define is a device if that subcircuit is
-   sg13_hv_nmos or sg13_hv_pmos (ports d g s b) and is otherwise a kit part that
-   carries no rating here (rppd, cap_cmim, ...), left out.
-3. Read the raw file (one plot or several in a row). Node voltages are named n or
-   v(n); the first variable is the scale: time, or the swept source of a .dc run
-   (the dropout bench's), which the comment lines then name in place of t.
-4. For every device and every point, |v(g) - v(s)| and |v(d) - v(s)|; print the
-   largest of each over all devices and points, and where it happened:
-       soa_vgs_max_v = <V>
-       soa_vds_max_v = <V>
-       # worst vgs: <device> at t = <s>
-       # worst vds: <device> at t = <s>
-
-Run after the deck, from the project's root:
-    python3 benches/soa.py [RAW [NETLIST ...]]
-RAW defaults to $SIGNOFF_DIR/soa.raw, the netlists to run.sp and cells.spice beside
-it ($SIGNOFF_DIR defaults to the current folder). Any failure (a missing or garbled
-file, a NaN, a device whose net the raw file lacks, no device at all) prints no
-figure: a message on stderr and exit status 1.
-
-Not handled: .if branches are all read (a device in a branch that did not run
-would have no nets in the raw file, and so fails the check rather than passing it);
-nested .subckt definitions and .include are refused or ignored as said above.
-"""
+"""Largest |VGS| and |VDS| of the sg13_hv MOS devices over a transient saved as an ASCII raw file."""
 
 import math
 import os
@@ -81,7 +40,7 @@ class Device:
     nets: dict  # d, g, s, b -> flat net name
 
 
-# ---- netlists ---------------------------------------------------------------------
+# netlists
 
 def strip_comment(line):
     """A line without its comment; '' for a comment line."""
@@ -138,6 +97,9 @@ def parse_instance(words, where):
 
 def parse_netlists(paths):
     """({name: Subckt}, [top-level Instance], {global nets}) from the files, in order."""
+    # No .include is followed, because the kit's model files define the devices'
+    # own subcircuits. Every .if branch is read: a device in a branch that did not
+    # run has no nets in the raw file, so it fails the check rather than passing.
     subckts, top, globals_ = {}, [], set()
     for path in paths:
         path = Path(path)
@@ -215,6 +177,7 @@ def flatten(subckts, top, globals_):
             inner = dict(zip(body.ports, nets))
             for child in body.instances:
                 visit(child, path, inner, stack | {instance.subckt})
+        # any other undefined subcircuit is a kit part without a rating here (rppd, cap_cmim)
         elif instance.subckt in DEVICES:
             if len(nets) != 4:
                 raise SoaError(f"{instance.where}: {path} has {len(nets)} nodes, {instance.subckt} has 4 (d g s b)")
@@ -225,7 +188,7 @@ def flatten(subckts, top, globals_):
     return devices
 
 
-# ---- raw file ---------------------------------------------------------------------
+# raw file
 
 @dataclass
 class Plot:
@@ -243,6 +206,7 @@ def variable_key(name):
 
 def parse_raw(path):
     """[Plot] from an ngspice ASCII raw file."""
+    # the scale is time, or the swept source of a .dc run
     path = Path(path)
     try:
         text = path.read_text()
@@ -314,7 +278,7 @@ def _parse_plot(lines, at, path):
     return Plot(variable_key(names[0]), values, data[:, 0]), at
 
 
-# ---- judgement --------------------------------------------------------------------
+# judgement
 
 def voltage(plot, net, device):
     """v(net) over the plot's points; ground is 0."""

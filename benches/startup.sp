@@ -32,9 +32,11 @@ let bad = abs(v(vout) - 1.2) gt 0.024
 let t_settle_us = vecmax(time*bad)*1e6
 let vout_peak_v = vecmax(v(vout))
 let vout_end_v = v(vout)[length(v(vout))-1]
+let iin_peak_ma = vecmax(-i(vsup))*1000
 echo "t_settle_us = $&t_settle_us"
 echo "vout_peak_v = $&vout_peak_v"
 echo "vout_end_v = $&vout_end_v"
+echo "iin_peak_ma = $&iin_peak_ma"
 set filetype=ascii
 write soa.raw
 .endc

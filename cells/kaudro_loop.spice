@@ -1,13 +1,7 @@
-* kaudro_loop: every block of Kaudro wired, with both loops open for the
-* loop-gain bench.
-* Ports: vin vout vref gnd fb_div fb_amp cmb
-*   fb_div: the divider's tap; fb_amp: stage 1's feedback input (the outer loop).
-*   cmb: Cm's lower plate (the Miller loop); the regulator ties it to vout.
-* kaudro ties fb_div to fb_amp and cmb to vout; the stability bench breaks the
-* loops here and nowhere else.
+* Kaudro with both loops open: fb_div to fb_amp (outer loop), vout to cmb (Miller loop)
 .subckt kaudro_loop vin vout vref gnd fb_div fb_amp cmb
-xbias vin gnd pb vcas ss bias
-xdrv vin gnd vref fb_amp ss gate cmb pb vcas driver
+xbias vin gnd pb vcas ss hold bias
+xdrv vin gnd vref fb_amp ss gate cmb pb vcas hold off driver
 xpass vin gate vout pass
-xdiv vout fb_div gnd divider
+xdiv vout fb_div gnd off divider
 .ends kaudro_loop

@@ -1,54 +1,177 @@
-Kaudro: cases from the second review of the plan
-================================================
+Kaudro: design review
+=====================
 
-Two cases, found by reading the plan and the specification. Each held for the plan
-as it stood; this page says how the design answers it and which run shows it.
-Figures are from the schematic (transistors with estimated wire loads); the runs
-are named. Nothing here comes from the model or an extracted layout.
+Kaudro's plan was reviewed twice before the first cut, and the first cut has had
+one review since. Each failing case is listed here with its severity, what we
+changed (or why nothing), and the run or test that shows the answer. Unless a
+line names another run, figures come from the whole ``signoff run
+signoff/kaudro.toml`` of 2026-12-24 on the schematic (transistors with estimated
+wire loads). Nothing here comes from the model or an extracted layout, because
+neither exists yet. "Met" means the figure holds its limit at every corner listed.
 
-Case 1: a quick power cycle skips the soft start
-------------------------------------------------
+Review of the plan
+------------------
 
-Held for the plan. The plan gave the soft-start node ss no discharge path: after
-the supply drops to 0 V for a millisecond, ss keeps a few hundred millivolts (it
-had leaked to 0.15 to 0.40 V in the bias block's own run), so on the next ramp
-the soft start would begin part-way up, or above VREF, and the output could follow
-the supply past 1.2 V.
+The design review of the plan had twelve findings.
 
-Answer: the bias block's start-up circuit holds ss at ground through an NMOS (MDIS)
-while its "not running" node is high; a capacitor from VIN to that node raises it
-at once on a fast ramp, and it is released about 2 us after the reference runs, so
-ss starts again from 0 V (1 to 5 mV left). The project's own rows
-``powercycle_settle`` and ``powercycle_peak`` (bench powercycle: 3.6 V, 1 uF, no
-load and 30 mA, a 10 us ramp, 500 us of regulation, 1 ms at 0 V, a second 10 us
-ramp; limits 100 us and 1.32 V after the second ramp) run at every corner.
-Whole ``signoff run`` of 2026-12-24: settling 63.6 us at tt, 91.2 us at worst
-(ss_hot, 30 mA), peak 1.199 V. Status: fixed.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 30 32
 
-Case 2: stage 2's gain, its current budget and the positive loop
------------------------------------------------------------------
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - run or test
+   * - DR1
+     - At no load and 2.7 uF the outer crossover sat too close to the Miller
+       loop's P2 (it must stay below P2 / 2.2).
+     - high
+     - A faster and flatter outer loop at no load: the divider draws 47 uA,
+       R1 = 40 kOhm, gm1 and Cm doubled together (16 uS, 52 pF), and a CTAT share
+       in the bias current so that gm1 no longer rises at ff, 125 C.
+     - Stability bench, row phase_margin at no load and 2.7 uF. Met: outer loop
+       56.4 deg at tt and 47.8 deg at ff_hot, the binding case.
+   * - DR2
+     - PSRR at 20 kHz rests on the Miller loop's gm2''/gds4 with the pass device
+       saturated, and could miss 45 dB at 1.6 V.
+     - medium
+     - MP3 = 1/50 of the pass device switching R2 = 2 kOhm onto the gate, I2 =
+       9 uA, and a cascoded bias reference whose pb follows VIN.
+     - Psrr bench, row psrr_20k at 1.6 and 3.6 V. Met: 52.6 dB at tt, 50.4 dB at
+       ss_cold and 49.3 dB at ss_hot, all at 1.6 V.
+   * - DR3
+     - With a fixed I2 the Miller loop could not be compensated at heavy load.
+     - high
+     - No load-tracking part in stage 2. Stage 3 draws about 0.4 mA at 30 mA
+       (set by MP3 and R2), which a fixed I2 of 9 units covers. See the second
+       review, case 2.
+     - Stability bench at 30 mA and 0.3 uF and at the switch-over loads, and the
+       opt bench. Met: Miller loop 61.8 deg at tt, 55.4 deg at ss_hot.
+   * - DR4
+     - A2 grows at light load, so out2's pole and the gate pole could fall below
+       P2.
+     - high
+     - R1 = 40 kOhm keeps the gate pole 3 to 4 times above P2 at no load and
+       0.3 uF, and MN3 = 40u/2u runs nearer weak inversion.
+     - Stability bench at no load and 100 uA, 0.3 uF. Met: Miller loop 60.4 deg
+       at no load and 58.6 deg at 100 uA, at tt.
+   * - DR5
+     - Breaking the loop only at fb hides an unstable Miller loop.
+     - high
+     - Both loops are broken and judged, each with the other closed.
+     - Stability bench (fb_div/fb_amp and vout/cmb, pm_deg for each) and the
+       regulate bench's ripple_mv. Met at every locked load. Ripple under 1 uV
+       peak-to-peak at tt (``signoff sim signoff/kaudro.toml regulate --corner tt``).
+   * - DR6
+     - The load grid skipped the dynamic bias's switch-over.
+     - medium
+     - The grid holds 0, 0.1, 0.3, 1, 2, 3, 5, 10, 20 and 30 mA.
+     - Row phase_margin. Met at every load and corner (the README's margins
+       table at tt).
+   * - DR7
+     - At start-up the loop rails and the output follows VIN past 1.2 V.
+     - high
+     - A soft start from the bias block, a headroom hold in stage 1 and an
+       anti-windup clamp on out1 in stage 2.
+     - Startup bench (rows startup_settle and startup_peak) at 1.6 and 3.6 V,
+       0 and 30 mA, 0.3 and 2.7 uF, with own rows on a 1 ms ramp and on a power
+       cycle. Met: settling 64.0 us at tt and 95.9 us at ss_hot (limit 100),
+       peak 1.202 V at most. On a 1 ms ramp the output settles at most 878 us
+       after the ramp starts and peaks at 1.258 V.
+   * - DR8
+     - The pass device's off-current at ff, 125 C could exceed the divider
+       current and lift the output at no load.
+     - medium
+     - None needed. The divider's 47 uA is far above the 0.7 uA of off-current
+       (ff, 125 C, 3.6 V, VSG = 0, hand-run operating point).
+     - Accuracy bench at ff_hot, row accuracy_high. Met: highest output 1.209 V
+       over the mismatch run at every corner.
+   * - DR9
+     - Leakage of MN5 and MN6 through R1 could hold the gate below VIN at ff,
+       125 C.
+     - medium
+     - None needed. At no load the pass device needs a VSG of 241 mV at ff_hot to
+       carry the divider current, so MN5 is biased and its leakage does not
+       matter.
+     - Opt bench, vsg_mv_0 (``signoff sim signoff/kaudro.toml opt --corner
+       ff_hot``), and row accuracy_high. Met.
+   * - DR10
+     - The pass device was budgeted by its resistance rather than by its current
+       at the knee.
+     - medium
+     - The pass device (10 mm / 0.5 um) is sized by its current at the knee. At
+       ss, -40 C it carries about 50 mA at VSD 0.28 V and VSG 1.13 V, where the
+       300 mV dropout needs 36 mA.
+     - Dropout bench, row dropout at every corner. Met: 81.9 mV at tt and
+       166.8 mV at ss_cold, where the headroom hold sets it (limit 300).
+   * - DR11
+     - bias_startup passes as 0/0 with a dead bias, and no slow ramp is started.
+     - high
+     - The biasup bench prints no ratio when the forced point's current is
+       below a tenth of the design value. Own rows start the regulator on a
+       1 ms ramp.
+     - Biasup bench (row bias_startup at 10 us and 1 ms ramps), its known-answer
+       tests with a stuck reference, and the own rows startup_1ms_settle and
+       startup_1ms_peak. Met: ratio 1.000 at every corner and ramp.
+   * - DR12
+     - The transient load of 1.2 V / iload divides by zero at no load.
+     - low
+     - Every transient bench leaves the load out at iload = 0.
+     - Startup, iq and regulate benches at no load, and their known-answer
+       tests. Met. The load step's release gives dv_release_mv = 23.5 mV at tt
+       (``signoff sim signoff/kaudro.toml loadstep --corner tt``).
 
-Held for the plan. With stage 3 drawing about 1 mA at 30 mA and a load-tracking
-part in stage 2's source, A2 >= 2 at 30 mA needs N I2 near 3 mA, while a tracking
-gain N dI2/dI5 <= 0.5 leaves most of that to a fixed part, which at no load makes
-A2 about 120 and the Miller loop too fast for the gate pole; and a tracking part
-large enough to matter closes a positive loop of gain near 3.
+Second review of the plan
+-------------------------
 
-Answer: there is no load-tracking part, so there is no positive loop (stage 2
-takes nothing from the gate: N dI2/dI5 = 0 by construction, not by measurement).
-Stage 3's current at 30 mA is set instead by MP3, a wide PMOS that shares the pass
-device's VSG and at heavy load switches R2 (2 kOhm) across the gate: about 0.4 mA
-at 30 mA rather than 1 mA. A fixed I2 of 9 units (8.2 to 9.3 uA over the corners)
-then covers N I5 with room left for MN3. This costs 4 uA more in stage 2 than the
-plan's 5 uA; the regulator's ground current is 78.0 uA at tt, 3.6 V (limit 80).
-The gate capacitance at no load is 7.1 pF (the pass device in subthreshold; hand
-run of its operating point at tt), not the strong-inversion 15 pF that the case
-assumed, so the gate pole at no load (R1 = 40 kOhm) stays 3 to 4 times above the
-Miller loop's P2 at 0.3 uF.
+A second reading of the plan and the specification found two more cases. Both
+held for the plan as it stood.
 
-Operating points from the opt bench (``signoff sim signoff/kaudro.toml opt
---corner C``), at no load and at 30 mA; N is the effective ratio I5 / I4 (drawn
-200), K has no value (no tracking part):
+.. list-table::
+   :header-rows: 1
+   :widths: 8 28 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - run or test
+   * - case 1
+     - A quick power cycle skips the soft start. The plan gave ss no discharge
+       path, so after 1 ms at 0 V it kept 0.15 to 0.40 V and the next ramp would
+       start part-way up, letting the output follow VIN past 1.2 V.
+     - high
+     - The bias block's start-up circuit holds ss at ground through MDIS while
+       the reference is off. A capacitor from VIN lifts that hold at once on a
+       fast ramp, and it lets go about 2 us after the reference runs, so ss
+       starts again from 0 V (1 to 5 mV left).
+     - Own rows powercycle_settle and powercycle_peak (3.6 V, 1 uF, no load and
+       30 mA, 1 ms at 0 V between two 10 us ramps; limits 100 us and 1.32 V).
+       Met: settling 63.6 us at tt and 91.2 us at ss_hot with 30 mA, peak
+       1.199 V.
+   * - case 2
+     - Stage 2's gain, current budget and positive loop. With stage 3 drawing
+       about 1 mA at 30 mA and a load-tracking part in stage 2's source, A2 >= 2
+       at 30 mA needs N I2 near 3 mA. A tracking part large enough to matter
+       closes a positive loop of gain near 3, and the fixed remainder makes A2
+       about 120 at no load.
+     - high
+     - No load-tracking part, so no positive loop. MP3 shares the pass device's
+       VSG and at heavy load switches R2 (2 kOhm) across the gate, so stage 3
+       draws about 0.4 mA at 30 mA. A fixed I2 of 9 units (8.2 to 9.3 uA) covers
+       N I5 and leaves MN3 its share. This costs 4 uA more than the plan's 5 uA,
+       and the ground current is 78.0 uA at tt, 3.6 V (limit 80).
+     - Own row stage2_gain_30m (A2 at 30 mA at least 2, every corner) from the
+       opt bench, and row phase_margin. Met: A2 = 2.29 at ss_cold, Miller loop
+       55.4 deg at worst (30 mA, 0.3 uF, ss_hot).
+
+For case 2 the gate capacitance at no load is 7.1 pF (the pass device in
+subthreshold, hand-run operating point at tt) rather than the strong-inversion
+15 pF the case assumed, so the gate pole with R1 = 40 kOhm stays 3 to 4 times
+above the Miller loop's P2 at 0.3 uF. The opt bench (``signoff sim
+signoff/kaudro.toml opt --corner C``) gives the operating points below. N is the
+effective ratio I5 / I4 (drawn 200).
 
 ========  =========  =========  ==========  ==========  ========  ========  =========  =========
 corner    I2, 0 mA   I2, 30 mA  I5, 0 mA    I5, 30 mA   N, 0 mA   N, 30 mA  A2, 0 mA   A2, 30 mA
@@ -59,12 +182,73 @@ ss_hot    8.20 uA    8.18 uA    8.82 uA     389 uA      157       160       91.8
 ff_hot    9.17 uA    9.17 uA    7.53 uA     386 uA      156       161       117        5.20
 ========  =========  =========  ==========  ==========  ========  ========  =========  =========
 
-Against the limits of the case: A2 >= 2 at 30 mA holds at every corner (2.29 at
-ss_cold); the positive loop's gain is 0 (no tracking part); the out2 and gate
-poles stay above the Miller loop's P2 at every load, shown by the Miller loop's
-phase margin at every locked load, Cout and ESR (row ``phase_margin``): 55.4 deg
-at worst at 30 mA, 0.3 uF (ss_hot), 58.6 deg at tt at 100 uA, 0.3 uF. The case
-stays as the project's row ``stage2_gain_30m`` (A2 at 30 mA at least 2, at every
-corner, from the opt bench). Status: fixed, by a different structure than the
-case suggested (no tracking at all rather than an MN3 whose strength rises with
-load).
+Review of the first cut
+-----------------------
+
+The review of the first cut found eight cases. They are being repaired now, and
+each will get its figures here once its run has been made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 26 28 8
+
+   * - id
+     - failing case
+     - severity
+     - planned fix
+     - run or test
+     - status
+   * - R1
+     - Start-up kick: the input current peaks as the output capacitor charges.
+     - high
+     - Bound the input current during start-up.
+     - Own row startup_inrush: peak input current at most 150 mA.
+     - open
+   * - R2
+     - Line step: no run steps VIN and bounds the output.
+     - high
+     - Hold the output through a step of VIN.
+     - Own bench linestep, with rows on the lowest and the highest output
+       (1.14 to 1.26 V).
+     - open
+   * - R3
+     - The psrr, noise, stability and opt benches gave figures at any operating
+       point, even one out of regulation.
+     - high
+     - Each of those benches prints the output at its operating point
+       (vout_op_v) and no figure outside 1.176 to 1.224 V. Opt checks both of
+       its loads.
+     - Known-answer tests with stand-ins at 1.10 and 1.30 V and one at 1.08 V
+       under 30 mA (tests/test_benches.py, section operating-point window).
+     - open
+   * - R4
+     - Soft start: the output's slope at the crossings of VIN.
+     - medium
+     - Start-up is run at the crossings, kept as corners.
+     - Startup bench at the crossings.
+     - open
+   * - R5
+     - A load release winds stage 1 up, so a second load step droops further.
+     - medium
+     - Keep stage 1 from winding up on a load release.
+     - Own row: droop of a second step at most 60 mV.
+     - open
+   * - R6
+     - Recovery from dropout overshoots.
+     - high
+     - Limit the overshoot on recovery from dropout.
+     - Own row: peak at most 1.32 V.
+     - open
+   * - R7
+     - Mismatch of the current mirrors was not run on the loop's margins or on
+       stage 2's gain.
+     - medium
+     - Mismatch samples on both.
+     - Own rows with samples = 30 on the phase margin and on stage2_gain_30m.
+     - open
+   * - R8
+     - Cm is larger than the largest MIM device.
+     - medium
+     - Cm as at least seven repeated cap_cmim.
+     - DRC and LVS of the drawn driver.
+     - open

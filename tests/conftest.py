@@ -1,4 +1,4 @@
-"""Shared helpers for the tests of Kaudro's measurement and table scripts."""
+"""Fixtures shared by the tests of Kaudro's measurement and table scripts."""
 
 import os
 import subprocess

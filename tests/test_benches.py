@@ -1,26 +1,11 @@
-"""Tests of the ngspice benches (benches/*.sp): each deck run on a stand-in with a known answer.
-
-A stand-in (tests/cases/standin_*.spice) is a small circuit of ideal R, C, E, F, G, B, V and I
-elements with the subcircuit names and ports that the benches instantiate (kaudro, kaudro_loop,
-and the inner hierarchy where a bench probes it). Its figures are computed here by hand from its
-element values, so a deck that measures at the wrong place, the wrong time, with the wrong sign or
-by a wrong factor shows.
-
-Each run is built as the sign-off run is: a title line, `.param vdd=...`, the stand-in, the
-bench deck with its `.include` lines dropped, the `.param` overrides of a row, then `.end`; it is
-run with `ngspice -b` in its own folder (one thread), and the stability bench's post script runs
-after it from the project's root with SIGNOFF_DIR set to that folder. The stand-ins need no kit
-models. Figures are the output's `name = number` lines (meas, print, echo).
-
-A test marked xfail(strict=True) is a defect of a bench, kept as a listed miss until the deck is
-fixed.
-"""
+"""The ngspice benches run on stand-ins (tests/cases/standin_*.spice) whose figures are worked out here."""
 
 import math
 import os
 import re
 import shutil
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -82,6 +67,8 @@ def figures_in(text):
 
 def run_bench(folder, bench, standin, vdd=3.3, params=None):
     """Run benches/<bench>.sp on tests/cases/<standin> in folder, then the bench's post script."""
+    # built as signoff builds a run: title, vdd, the cells, the deck without its
+    # .include lines, the row's .param overrides
     folder.mkdir(parents=True, exist_ok=True)
     deck = [line for line in (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
             if not line.strip().lower().startswith(".include")]
@@ -100,7 +87,7 @@ def run_bench(folder, bench, standin, vdd=3.3, params=None):
     run = Run(folder, log, figures_in(done.stdout), [line for line in log.splitlines() if ERROR.match(line)])
     if bench in POST:
         environ = {**os.environ, **ONE_THREAD, "SIGNOFF_DIR": str(folder)}
-        post = subprocess.run(["python3", POST[bench]], cwd=ROOT, env=environ, capture_output=True, text=True,
+        post = subprocess.run([sys.executable, POST[bench]], cwd=ROOT, env=environ, capture_output=True, text=True,
                               timeout=120)
         run.figures += figures_in(post.stdout)
         run.post_status, run.post_stderr = post.returncode, post.stderr
@@ -112,7 +99,7 @@ def clean(run):
     assert not run.errors, "\n".join(run.errors) + "\n" + run.log[-3000:]
 
 
-# ---- regulate -----------------------------------------------------------------------------------
+# regulate
 
 def load_resistor(iload=0.03):
     """The benches' load: a resistor of 1.2 V / iload."""
@@ -146,7 +133,7 @@ def test_regulate_ripple_is_peak_to_peak(tmp_path):
     assert run.value("vout_v") == pytest.approx(1.2 * share, abs=1e-5)
 
 
-# ---- psrr ---------------------------------------------------------------------------------------
+# psrr
 
 def psrr_pole_db(freq):
     """The one-pole stand-in: 20 log10(|1 + s R C| / 0.1), R = 1 kOhm, C = 1.59155 nF."""
@@ -163,18 +150,19 @@ def test_psrr_is_input_over_output(tmp_path, standin, at_20k, at_1m):
     A swapped ratio would print negative figures, swapped frequencies 40.04 and 20.17 dB."""
     run = run_bench(tmp_path, "psrr", standin)
     clean(run)
+    assert run.value("vout_op_v") == pytest.approx(1.2, abs=1e-6)
     assert run.value("psrr_20k_db") == pytest.approx(at_20k, abs=0.01)
     assert run.value("psrr_1m_db") == pytest.approx(at_1m, abs=0.01)
 
 
 def test_psrr_with_an_open_output_prints_nothing(tmp_path):
-    """A stand-in that leaves vout undriven: ngspice fails the ratio and no figure is printed."""
+    """A stand-in that leaves vout undriven: the operating point is out of the window, so no figure."""
     run = run_bench(tmp_path, "psrr", "standin_open_output.spice")
-    assert run.errors
     assert not run.values("psrr_20k_db") and not run.values("psrr_1m_db")
+    assert "outside 1.176 to 1.224 V" in run.log
 
 
-# ---- noise --------------------------------------------------------------------------------------
+# noise
 
 def noise_rc_nv(freq=10e3, temp_c=27.0, r=100.0, cout=1e-6, resr=1e-6, rref_noisy=False):
     """Output noise of the stand-in in nV/rtHz: R's 4kTR into the bench's C + ESR, plus the ESR's own.
@@ -194,12 +182,13 @@ def test_noise_density_of_a_known_resistor(tmp_path):
     Were it noisy, the figure would be 1.93 nV/rtHz."""
     run = run_bench(tmp_path, "noise", "standin_noise_rc.spice")
     clean(run)
+    assert run.value("vout_op_v") == pytest.approx(1.2, abs=1e-6)
     assert noise_rc_nv() == pytest.approx(0.2024, abs=1e-4)
     assert noise_rc_nv(rref_noisy=True) > 5 * noise_rc_nv()
     assert run.value("vn_10k_nv") == pytest.approx(noise_rc_nv(), rel=1e-3)
 
 
-# ---- stability ----------------------------------------------------------------------------------
+# stability
 
 class Loops:
     """The two loops of a stability stand-in: exact return ratios from its element values.
@@ -281,6 +270,14 @@ def assert_loop_data(path, exact):
     assert error.max() < 1e-3, f"{path.name}: T off by {error.max():.3g} (relative) at {freq[where][error.argmax()]:.4g} Hz"
 
 
+# the Miller loop's 1.2 V driver behind its source resistance, less the bench's 30 mA
+STABILITY_VOUT = {
+    "standin_loops_outer_low.spice": 1.2 - 0.03 * 1e-3,
+    "standin_loops_miller_low.spice": 1.2 - 0.03 * 1e-3,
+    "standin_loops_bilateral.spice": 1.2 - 0.03 * 0.3,
+    "standin_loops_ideal_driver.spice": 1.2,
+}
+
 STABILITY_CASES = [
     ("standin_loops_outer_low.spice", OUTER_LOW, {}),
     ("standin_loops_miller_low.spice", MILLER_LOW, {}),
@@ -298,6 +295,7 @@ def test_stability_margins_of_known_loops(tmp_path, standin, loops, params):
     formula must give 33.5 deg, not the 84 deg of the unloaded gain."""
     run = run_bench(tmp_path, "stability", standin, params=params)
     clean(run)
+    assert run.value("vout_op_v") == pytest.approx(STABILITY_VOUT[standin], abs=1e-5)
     cout, esr = params.get("cout", 1e-6), params.get("esr", 0.0)
 
     def outer(freq):
@@ -330,6 +328,7 @@ def test_stability_unilateral_loop_with_an_ideal_driver(tmp_path):
     """Both loops driven by ideal sources at their breaks: T = Tv, margins 51.9 and 66.2 deg."""
     run = run_bench(tmp_path, "stability", "standin_loops_ideal_driver.spice")
     clean(run)
+    assert run.value("vout_op_v") == pytest.approx(1.2, abs=1e-6)
     assert run.post_status == 0, run.post_stderr
     pm_outer, pm_miller = run.values("pm_deg")
     assert pm_outer == pytest.approx(exact_margin(IDEAL_DRIVER.outer)[0], abs=1.0)
@@ -344,7 +343,47 @@ def test_stability_with_an_undriven_divider_tap_prints_no_margin(tmp_path):
     assert not run.values("pm_deg")
 
 
-# ---- accuracy -----------------------------------------------------------------------------------
+# operating-point window
+
+WINDOW_NOTE = "outside 1.176 to 1.224 V"
+WRONG_OP = [("standin_op_low.spice", 1.10), ("standin_op_high.spice", 1.30), ("standin_op_droop.spice", 1.2 - 0.03 * 4)]
+
+
+@pytest.mark.parametrize("bench", ["psrr", "noise", "stability"])
+@pytest.mark.parametrize("standin, vout", WRONG_OP, ids=["1.10V", "1.30V", "droop_1.08V_at_30mA"])
+def test_wrong_operating_point_prints_no_figure(tmp_path, bench, standin, vout):
+    """Only vout_op_v and the note are printed; the droop stand-in is 1.2 V until the bench's 30 mA."""
+    run = run_bench(tmp_path, bench, standin)
+    clean(run)
+    assert run.figures == [("vout_op_v", pytest.approx(vout, abs=1e-4))]
+    assert WINDOW_NOTE in run.log
+    if bench == "stability":
+        assert not (tmp_path / "outer.txt").exists() and not (tmp_path / "miller.txt").exists()
+        assert run.post_status == 1
+        assert "missing" in run.post_stderr
+
+
+@pytest.mark.parametrize("standin, vout", WRONG_OP[:2], ids=["1.10V", "1.30V"])
+def test_opt_wrong_operating_point_at_both_loads(tmp_path, standin, vout):
+    run = run_bench(tmp_path, "opt", standin)
+    clean(run)
+    assert run.figures == [("vout_op_v_0", pytest.approx(vout, abs=1e-6)),
+                           ("vout_op_v_30m", pytest.approx(vout, abs=1e-6))]
+    assert run.log.count(WINDOW_NOTE) == 2
+
+
+def test_opt_checks_each_load(tmp_path):
+    """1.2 V behind 4 Ohm: 1.08 V at 30 mA gives the note and no _30m figure. At no load the deck
+    goes on to read the driver's devices, which a stand-in lacks, so that half is not judged here."""
+    run = run_bench(tmp_path, "opt", "standin_op_droop.spice")
+    assert run.value("vout_op_v_0") == pytest.approx(1.2, abs=1e-6)
+    assert run.value("vout_op_v_30m") == pytest.approx(1.08, abs=1e-6)
+    assert [name for name, _ in run.figures if name.endswith("_30m")] == ["vout_op_v_30m"]
+    assert f"{WINDOW_NOTE} at 30m A" in run.log
+    assert f"{WINDOW_NOTE} at 0 A" not in run.log
+
+
+# accuracy
 
 def accuracy_extremes(line, rout):
     """(min, max) of vout = 1.2 + line (vin - 2.6) - rout I over the deck's ramps, vin = supply - 0.1 I.
@@ -372,7 +411,7 @@ def test_accuracy_extremes_over_line_and_load(tmp_path, standin, line, rout):
     assert run.value("vout_max_v") == pytest.approx(high, abs=1e-5)
 
 
-# ---- dropout ------------------------------------------------------------------------------------
+# dropout
 
 def test_dropout_at_the_two_percent_point(tmp_path):
     """vout = min(1.2 + 0.01 (vin - 2.2), 2 (vin - 0.7)); the 30 mA load drawn from vin through 0.1 Ohm.
@@ -401,7 +440,7 @@ def test_dropout_never_reached_prints_no_figure(tmp_path):
     assert "never fell 2%" in run.log
 
 
-# ---- iq -----------------------------------------------------------------------------------------
+# iq
 
 @pytest.mark.parametrize("standin", ["standin_iq.spice", "standin_iq_low.spice"], ids=["vout_1.2", "vout_1.1"])
 @pytest.mark.parametrize("iload", ["0", "30m"])
@@ -412,7 +451,7 @@ def test_iq_subtracts_the_load(tmp_path, standin, iload):
     assert run.value("ignd_ua") == pytest.approx(60.0, abs=0.01)
 
 
-# ---- startup ------------------------------------------------------------------------------------
+# startup
 
 def first_order_settle(start, ramp, tau, target=1.2, band=0.024):
     """When a first-order follower of a ramp from 0 (at start, ramp long) to target enters the band."""
@@ -455,7 +494,7 @@ def test_startup_overshoot_peak_and_settle(tmp_path):
     assert run.value("t_settle_us") == pytest.approx(settle * 1e6, abs=0.3)
 
 
-# ---- loadstep -----------------------------------------------------------------------------------
+# loadstep
 
 def test_loadstep_step_and_release(tmp_path):
     """1.2 V behind 0.5 Ohm into the switched 40 Ohm: 14.815 mV down; on release, back to 1.2 V and a
@@ -476,7 +515,7 @@ def test_loadstep_follows_its_step_times(tmp_path):
     assert run.value("dv_mv") == pytest.approx(1.2 * 0.5 / (rload + 0.5) * 1000, abs=0.01)
 
 
-# ---- powercycle ---------------------------------------------------------------------------------
+# powercycle
 
 @pytest.mark.parametrize("iload", ["0", "30m"])
 def test_powercycle_settle_after_the_second_ramp(tmp_path, iload):
@@ -509,7 +548,7 @@ def test_powercycle_follows_its_second_ramp_time(tmp_path):
     assert run.value("t_settle_us") == pytest.approx(settle * 1e6, abs=0.25)
 
 
-# ---- biasup -------------------------------------------------------------------------------------
+# biasup
 
 def bias_ratio(tramp, vdd, tau):
     """nr(tramp + 20 us) / nr(op) for the target 0.083 min(vin / 1.5, 1) through tau."""
@@ -547,3 +586,78 @@ def test_biasup_reference_that_does_not_start(tmp_path):
     run = run_bench(tmp_path, "biasup", "standin_bias_latch.spice")
     clean(run)
     assert run.value("ibias_ratio") == pytest.approx(0.0, abs=1e-6)
+
+
+# ---- offset -------------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("standin, offset_mv, vout", [
+    ("standin_offset.spice", 2.0, 3 * 0.402),
+    ("standin_offset_negative.spice", -3.0, 3 * 0.397),
+])
+def test_offset_is_fb_less_vref(tmp_path, standin, offset_mv, vout):
+    """An ideal driver with a known input offset: v(fb) - v(vref) in mV, with its sign."""
+    run = run_bench(tmp_path, "offset", standin)
+    clean(run)
+    assert run.value("offset_mv") == pytest.approx(offset_mv, abs=0.01)
+    assert run.value("vout_v") == pytest.approx(vout, abs=1e-3)
+
+
+def test_offset_out_of_regulation_prints_nothing(tmp_path):
+    """A driver stuck at 0 V: the output is 0 V and no offset is printed."""
+    run = run_bench(tmp_path, "offset", "standin_offset_dead.spice")
+    clean(run)
+    assert run.value("vout_v") == pytest.approx(0, abs=1e-3)
+    assert run.values("offset_mv") == []
+
+
+# startup input current
+
+@pytest.mark.parametrize("vdd, tramp", [(3.3, "10u"), (1.6, "20u")])
+def test_startup_input_current_peak(tmp_path, vdd, tramp):
+    """10 nF and 3.3 kOhm on VIN: the peak is C vdd / tramp + vdd / R at the ramp's end."""
+    run = run_bench(tmp_path, "startup", "standin_inrush.spice", vdd=vdd, params={"tramp": tramp})
+    clean(run)
+    ramp = float(tramp[:-1]) * 1e-6
+    peak = (10e-9 * vdd / ramp + vdd / 3.3e3) * 1000
+    assert run.value("iin_peak_ma") == pytest.approx(peak, rel=0.01)
+
+
+# linestep
+
+@pytest.mark.parametrize("standin", ["standin_line_up.spice", "standin_line_down.spice"])
+@pytest.mark.parametrize("iload", ["0", "30m"])
+def test_linestep_lowest_and_highest(tmp_path, standin, iload):
+    """1.18 V at one supply and 1.22 V at the other, in either order; a source with no output
+    resistance, so the load changes nothing; the early bump is outside the window."""
+    run = run_bench(tmp_path, "linestep", standin, params={"iload": iload})
+    clean(run)
+    assert run.value("vout_min_v") == pytest.approx(1.18, abs=1e-4)
+    assert run.value("vout_max_v") == pytest.approx(1.22, abs=1e-4)
+
+
+# loadrelease
+
+def test_loadrelease_measures_the_second_step(tmp_path):
+    """The output resistance doubles between the release and the second step: 29.27 mV, not the
+    first step's 14.8 mV."""
+    run = run_bench(tmp_path, "loadrelease", "standin_rout_later.spice")
+    clean(run)
+    rload = load_resistor()
+    assert run.value("dv2_mv") == pytest.approx(1.2 * 1.0 / (rload + 1.0) * 1000, abs=0.05)
+
+
+def test_loadrelease_on_a_constant_output_resistance(tmp_path):
+    run = run_bench(tmp_path, "loadrelease", "standin_rout.spice")
+    clean(run)
+    rload = load_resistor()
+    assert run.value("dv2_mv") == pytest.approx(1.2 * 0.5 / (rload + 0.5) * 1000, abs=0.05)
+
+
+# dropexit
+
+def test_dropexit_peak_after_the_exit_only(tmp_path):
+    """1.12 V in dropout; after the exit 1.3 V; the 1.5 V before the dropout is outside the window."""
+    run = run_bench(tmp_path, "dropexit", "standin_dropexit.spice")
+    clean(run)
+    assert run.value("vout_deep_v") == pytest.approx(1.12, abs=1e-3)
+    assert run.value("vout_peak_v") == pytest.approx(1.3, abs=1e-3)

@@ -1,9 +1,4 @@
-"""Tests of benches/pm.py: phase margins from loop-gain files shaped like the stability deck's.
-
-Each known loop is a rational T(s) = K (s/wz)^n / prod(1 + s/p). Its exact margin is found
-here independently of pm.py: the unity crossings by bisection on ln|T| in ln f, the phase
-from the sum of the zeros' and poles' angles.
-"""
+"""Tests of benches/pm.py on loops of known margin, written as the stability deck writes them."""
 
 import math
 
@@ -39,6 +34,8 @@ class Loop:
         return 180.0 - (180.0 - phase) % 360.0
 
 
+# The exact margins are found here without pm.py: the crossings by bisection on ln|T|,
+# the phase from the angles of the zeros and poles.
 def exact_crossings(loop, low=1.0, high=1e9):
     """Every frequency where |T| = 1, by bracketing on a dense grid and bisection."""
     grid = np.logspace(math.log10(low), math.log10(high), 9 * 400 + 1)

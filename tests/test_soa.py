@@ -1,10 +1,4 @@
-"""Tests of benches/soa.py on the hand-made netlist and raw files in tests/cases.
-
-The netlist (soa_run.sp over soa_cells.spice) has two devices under xdut: xdut.xa.xm
-(drain in, gate ctl, source xdut.mid) and xdut.xb.xm (drain xdut.mid, gate ctl, source
-out). The raw files' values are chosen so that the worst |VGS| and the worst |VDS| lie
-on different devices at different times, in both orders.
-"""
+"""Tests of benches/soa.py on the hand-made netlist and raw files in tests/cases."""
 
 import importlib.util
 import shutil
@@ -13,6 +7,8 @@ import pytest
 
 from conftest import CASES, ROOT
 
+# Two devices under xdut: xdut.xa.xm (in to xdut.mid) and xdut.xb.xm (xdut.mid to out). The
+# raw files put the worst |VGS| and the worst |VDS| on different devices, in both orders.
 NETLISTS = [CASES / "soa_run.sp", CASES / "soa_cells.spice"]
 SECOND_FIRST = CASES / "soa_vgs_second_vds_first.raw.txt"
 FIRST_SECOND = CASES / "soa_vgs_first_vds_second.raw.txt"

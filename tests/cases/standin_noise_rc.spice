@@ -5,6 +5,7 @@
 * with a gain of 3, so the bench's reference resistor, were it noisy, would add
 * 3 times its own 4.07 nV/rtHz through the same pole and triple the figure.
 .subckt kaudro vin vout vref gnd
-eo no gnd vref gnd 3                    ; noiseless 3 x vref, 1.2 V from 0.4 V
+eo ne gnd vref gnd 3                    ; noiseless 3 x vref, 1.2 V from 0.4 V
+vo no ne dc 3                           ; the bench's 30 mA drops 3 V in ro: 1.2 V at the output
 ro no vout 100                          ; the one noise source: 4 k T 100 Ohm
 .ends kaudro

@@ -8,5 +8,5 @@ ek nk gnd vin gnd 0.1                   ; supply to output gain k = 0.1 (20 dB)
 rp nk np 1k                             ; with cp: the 100 kHz pole
 cp np gnd 1.59155n                      ; 1 / (2 pi 1k 100k)
 eo no gnd np gnd 1                      ; buffer: the bench's load does not touch the pole
-voff vout no dc 1.0                     ; DC offset
+voff vout no dc 0.87                    ; DC offset: 1.2 V at 3.3 V, inside the operating-point window
 .ends kaudro

@@ -1,13 +1,13 @@
 # Kaudro: design notes
 
-Each design failure met while building Kaudro, with its cause and its fix. Every
-figure here comes from ngspice on the schematic (IHP SG13G2 models, transistors with
-estimated wire loads); none comes from the model or an extracted layout, neither of
-which exists yet. Until the bias block was drawn, the loop was run with a stand-in
-bias outside the repository (an ideal 1 uA into the 4u/2u PMOS diode for pb, an
-ideal vcas, ss tied high); each note says which bias a figure used. "Bench" names
-the deck in benches/ that made the figure, run by hand at the corner given, unless
-the note names a whole `signoff run`.
+These are the design failures we met while building Kaudro, each with what we saw,
+its cause and its fix. Every figure comes from ngspice on the schematic (IHP SG13G2
+models, transistors with estimated wire loads), because neither the model nor an
+extracted layout exists yet. Until the bias block was drawn we ran the loop with a
+stand-in bias outside the repository (an ideal 1 uA into the 4u/2u PMOS diode for
+pb, an ideal vcas and ss tied high), and a note says so where a figure used it. A
+bench named in a note is the deck in benches/ that gave the figure, run by hand at
+the corner given, unless the note names a whole `signoff run`.
 
 ## 1. Stage 2's MN3 in moderate inversion: the Miller loop's P2 too low
 
@@ -56,7 +56,7 @@ the note names a whole `signoff run`.
   device carries the divider's current alone) and sat only 2.5 times above the
   outer crossover.
 - Fix at the time: Cm = 60 pF and I2 = 9 uA. Note 5 later moved the whole
-  no-load balance; the binding case stays this one (see signoff/pending).
+  no-load balance; the binding case stays this one (note 10).
 
 ## 5. Start-up too slow: 95 to 114 us against 100 us
 
