@@ -59,7 +59,9 @@ xmdis iss nst gnd gnd sg13_hv_nmos w=10u l=1u ng=1
 xmpd dly pb vin vin sg13_hv_pmos w=1u l=4u ng=1
 xcdly dly gnd cap_cmim w=18u l=18u
 xmdr dly nst gnd gnd sg13_hv_nmos w=2u l=1u ng=1
-xmph hold pb vin vin sg13_hv_pmos w=1u l=4u ng=1
+xmph nph pb vin vin sg13_hv_pmos w=1u l=4u ng=1
+* gate on gnd: MPH sees at most VIN less a threshold
+xmph2 hold gnd nph vin sg13_hv_pmos w=1u l=1u ng=1
 xmni hold dly gnd gnd sg13_hv_nmos w=2u l=1u ng=1
 * dly and hold stop near vcas + 1 V, below the 3.3 V that their gates are rated for
 xmdc vcas vcas dly vin sg13_hv_pmos w=1u l=1u ng=1
@@ -96,4 +98,5 @@ cw18 nr6 gnd 10f
 cw19 nr7 gnd 10f
 cw20 dly gnd 10f
 cw21 hold gnd 10f
+cw22 nph gnd 10f
 .ends bias

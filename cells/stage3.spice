@@ -12,5 +12,5 @@ xr1d nr3 gate gnd rppd w=2u l=76u
 
 * dynamic bias: MP3 shares the pass device's VSG and switches R2 in at heavy load
 xmp3 n3 gate vin vin sg13_hv_pmos w=200u l=0.5u ng=10
-xr2 n3 gate gnd rppd w=5u l=38u
+xr2 n3 gate gnd rppd w=5u l=34u
 .ends stage3

@@ -185,70 +185,141 @@ ff_hot    9.17 uA    9.17 uA    7.53 uA     386 uA      156       161       117 
 Review of the first cut
 -----------------------
 
-The review of the first cut found eight cases. They are being repaired now, and
-each will get its figures here once its run has been made.
+The review of the first cut (commit ed0d2d3) found eight cases, each measured on
+that design with a short ``signoff sim`` run of a bench written for it. The
+figures in the last column come from the runs named there; "schematic" means
+``signoff sim ... --schematic`` at all four locked corners.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 24 8 26 28 8
+   :widths: 5 24 7 30 28 6
 
    * - id
      - failing case
      - severity
-     - planned fix
+     - fix or reason for none
      - run or test
      - status
    * - R1
-     - Start-up kick: the input current peaks as the output capacitor charges.
+     - Start-up kick: while the bias starts, stage 2's source is live but out1 is
+       at 0 V, so stage 3 pulls the gate down: 0.56 to 0.64 A from VIN at tt,
+       2.7 uF, and 0.13 A more as the soft start charges 2.7 uF.
      - high
-     - Bound the input current during start-up.
-     - Own row startup_inrush: peak input current at most 150 mA.
-     - open
+     - A hold from the bias block keeps stage 3 off and ss at 0 V while out1 is
+       driven to MN3's VGS at about 20 uA (design notes, "Start-up kick"). The
+       soft start's current into 2.7 uF is bounded by Cm (62 pF), which sets the
+       slew rate.
+     - Own row startup_inrush (every corner, 1.6 and 3.6 V, 0.3 and 2.7 uF, 0 and
+       30 mA). Schematic: 137.5 mA at worst (tt, 2.7 uF, 30 mA).
+     - met
    * - R2
-     - Line step: no run steps VIN and bounds the output.
+     - Line step: VIN 1.6 -> 3.6 V in 1 us re-armed the start-up (output 1.41 V,
+       then a restart).
      - high
-     - Hold the output through a step of VIN.
-     - Own bench linestep, with rows on the lowest and the highest output
-       (1.14 to 1.26 V).
-     - open
+     - MNL holds the start-up node low while vcas is up.
+     - Own bench linestep, rows linestep_low and linestep_high (1.14 to 1.26 V).
+       Schematic: 1.193 to 1.207 V.
+     - met
    * - R3
      - The psrr, noise, stability and opt benches gave figures at any operating
        point, even one out of regulation.
      - high
-     - Each of those benches prints the output at its operating point
-       (vout_op_v) and no figure outside 1.176 to 1.224 V. Opt checks both of
-       its loads.
+     - Each prints the output at its operating point (vout_op_v) and no figure
+       outside 1.176 to 1.224 V; opt checks both of its loads. The operating
+       point is retried with weaker shunts before a bench gives up (design notes,
+       "Operating points at ss, -40 C").
      - Known-answer tests with stand-ins at 1.10 and 1.30 V and one at 1.08 V
        under 30 mA (tests/test_benches.py, section operating-point window).
-     - open
+     - met
    * - R4
-     - Soft start: the output's slope at the crossings of VIN.
+     - The soft start outran the pass device at ss, bcs, -40 C, 1.6 V (peak
+       1.24 V, settled after 410 us) and was slow at ff, wcs, 125 C, 3.6 V
+       (102 us).
      - medium
-     - Start-up is run at the crossings, kept as corners.
-     - Startup bench at the crossings.
-     - open
+     - The start-up was rebuilt (R1). Inrush and settling both follow I_tail /
+       Cm, whose spread over the crossings is wider than the window between the
+       two limits (design notes, "Inrush and settling").
+     - Startup bench at the crossings (``make crossings``, record in doc/).
+     - open, listed in signoff/pending
    * - R5
-     - A load release winds stage 1 up, so a second load step droops further.
+     - A load release winds stage 1 up: a step 200 us later drooped 166 to
+       226 mV.
      - medium
-     - Keep stage 1 from winding up on a load release.
-     - Own row: droop of a second step at most 60 mV.
-     - open
+     - A discharge on VOUT while the pass device is off (a detector on MN4's
+       current in stage 2, about 4 mA through 300 Ohm in the divider block).
+     - Own row load_after_release (0.3, 1 and 2.7 uF, at most 60 mV).
+       Schematic: 32.4 mV at worst.
+     - met
    * - R6
-     - Recovery from dropout overshoots.
+     - Dropout exit overshoots by the depth of the windup: VIN 1.22 -> 1.8 V at
+       30 mA gave 1.42 V at ff, 125 C, 1.6 V and 1.46 V at ss_hot.
      - high
-     - Limit the overshoot on recovery from dropout.
-     - Own row: peak at most 1.32 V.
-     - open
+     - An overshoot comparator (fb against VREF) turns stage 3 off and resets
+       out1 through the precharge. Three recorded attempts (design notes,
+       "Dropout exit").
+     - Own row dropout_exit_peak (at most 1.32 V, 1 uF). Schematic: 1.3202 V at
+       ff_hot.
+     - open, listed in signoff/pending
    * - R7
-     - Mismatch of the current mirrors was not run on the loop's margins or on
-       stage 2's gain.
+     - MN4 (1 um2) against MN5 spreads N: over 30 samples the phase margin fell
+       to 44.9 deg and stage 2's gain at 30 mA to 2.00.
      - medium
-     - Mismatch samples on both.
-     - Own rows with samples = 30 on the phase margin and on stage2_gain_30m.
-     - open
+     - I2 from 9 to 11 units, paid for by the divider (47 -> 40 uA); Cm 62 pF.
+     - Own rows phase_margin_mismatch_noload, phase_margin_mismatch_30m and
+       stage2_gain_30m, 30 samples at every corner. Schematic: 46.0 deg and 2.50
+       at worst.
+     - met
    * - R8
-     - Cm is larger than the largest MIM device.
+     - Cm (one 186 um MIM) is larger than the largest MIM device (MIM.g).
      - medium
-     - Cm as at least seven repeated cap_cmim.
-     - DRC and LVS of the drawn driver.
-     - open
+     - Cm as eight repeated cap_cmim units of 72 um in the schematic and the
+       layout.
+     - signoff/driver.toml: DRC and LVS of the drawn driver.
+     - met
+
+Review of the changed plan
+--------------------------
+
+The repairs changed the start-up and added circuits, so the changed plan was
+reviewed before it was built, by a reading of the specification and the changed
+plan alone. The first round found four faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 30 29
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - run or test
+   * - C1
+     - Start-up settling had no margin at ss, 125 C, 1.6 V (98 to 100 us against
+       100 us), and a final value off by mismatch adds to it.
+     - high
+     - A shorter hold, and stage 1's mirror widened so that the output no longer
+       waits for ss (design notes, "No input range at 0 V").
+     - Row startup_settle. Schematic: 97.9 us at worst (ss_hot, 1.6 V, 0.3 uF,
+       30 mA): met, with a thin margin.
+   * - C2
+     - The precharge switch (an NMOS with its gate on hold) cannot pass 0.8 V at
+       VIN = 1.6 V, so out1 comes up short and the kick returns (0.21 A at ss,
+       -40 C).
+     - medium
+     - As the review proposed: the precharge current comes from a PMOS mirror on
+       VIN and the replica diode's source is switched to ground.
+     - Row startup_inrush at 1.6 V at every corner: met.
+   * - C3
+     - The release discharge stays on until stage 1 has unwound, so it turns the
+       overshoot into an undershoot at least as deep.
+     - medium
+     - None beyond the design as built: the measured dip after a release is
+       21 mV at worst (1.179 V, inside 2%), because the strong discharge removes
+       the overshoot before stage 1 winds up far.
+     - loadrelease bench (lowest output after the release, recorded in the design
+       notes); no row bounds the dip itself.
+   * - C4
+     - The plan's inrush figure did not agree with the slew rate it stated.
+     - low
+     - The inrush is Cout I_tail / Cm; Cm was raised to 62 pF.
+     - Row startup_inrush: met.

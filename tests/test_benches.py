@@ -374,13 +374,24 @@ def test_opt_wrong_operating_point_at_both_loads(tmp_path, standin, vout):
 
 def test_opt_checks_each_load(tmp_path):
     """1.2 V behind 4 Ohm: 1.08 V at 30 mA gives the note and no _30m figure. At no load the deck
-    goes on to read the driver's devices, which a stand-in lacks, so that half is not judged here."""
+    goes on to read the driver's nodes, which this stand-in lacks, so that half is not judged here."""
     run = run_bench(tmp_path, "opt", "standin_op_droop.spice")
     assert run.value("vout_op_v_0") == pytest.approx(1.2, abs=1e-6)
     assert run.value("vout_op_v_30m") == pytest.approx(1.08, abs=1e-6)
     assert [name for name, _ in run.figures if name.endswith("_30m")] == ["vout_op_v_30m"]
     assert f"{WINDOW_NOTE} at 30m A" in run.log
     assert f"{WINDOW_NOTE} at 0 A" not in run.log
+
+
+def test_opt_stage2_gain_and_gate(tmp_path):
+    """Stage 2's gain as |v(out2) / v(out1)| at 10 Hz (3.5, not 7 against vref) and VSG = 500 mV,
+    at both loads."""
+    run = run_bench(tmp_path, "opt", "standin_opt.spice")
+    clean(run)
+    for load in ("0", "30m"):
+        assert run.value(f"vout_op_v_{load}") == pytest.approx(1.2, abs=1e-6)
+        assert run.value(f"a2_{load}") == pytest.approx(3.5, rel=1e-3)
+        assert run.value(f"vsg_mv_{load}") == pytest.approx(500, abs=0.1)
 
 
 # accuracy

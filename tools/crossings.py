@@ -23,13 +23,14 @@ BENCHES = [
 ROW = re.compile(r"^row (\S+), (met|missed|not met|failed)\b(.*)$")
 
 
-def run(bench, corner, extra):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, *extra]
+def run(bench, corner, extra, schematic):
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, *extra] + (["--schematic"] if schematic else [])
     done = subprocess.run(command, capture_output=True, text=True)
     lines = (done.stdout + done.stderr).splitlines()
     rows = [line for line in lines if line.startswith("row ")]
     runs = [line for line in lines if line.startswith(bench + " ")]
-    if done.returncode != 0 or not runs:
+    # signoff sim exits non-zero when a row is missed; a run is lost only when it printed no figures
+    if not runs:
         return None, lines[-20:]
     return rows, runs
 
@@ -37,6 +38,7 @@ def run(bench, corner, extra):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="doc/crossings.md")
+    parser.add_argument("--schematic", action="store_true", help="simulate the driver's schematic, not its extraction")
     args = parser.parse_args()
 
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
@@ -46,7 +48,7 @@ def main():
     for corner in CORNERS:
         body = []
         for bench, extra in BENCHES:
-            rows, runs = run(bench, corner, extra)
+            rows, runs = run(bench, corner, extra, args.schematic)
             if rows is None:
                 broken.append(f"{bench} at {corner}")
                 body += [f"- {bench}: the run failed; its last lines:", "", "```", *runs, "```", ""]
@@ -59,13 +61,15 @@ def main():
         sections.append((corner, body))
 
     date = datetime.date.today().isoformat()
+    view = ("on the schematic of every block" if args.schematic else
+            "on the schematic of the bias, pass device and divider with the driver core extracted from its layout")
     state = f"commit {commit}" + (" with uncommitted changes" if dirty else "")
     text = [
         "# Kaudro at the crossings",
         "",
-        f"Made by `make crossings` (tools/crossings.py) on {date} at {state}, on the schematic of the",
-        "bias, pass device and divider with the driver core extracted from its layout, as in the sign-off",
-        "configuration. Each corner below adds to the locked ones (tools/crossings.toml).",
+        f"Made by `make crossings` (tools/crossings.py) on {date} at {state}, {view}. Each corner",
+        "below adds to the locked ones (tools/crossings.toml); the benches run there with the rows'",
+        "own loads, capacitors and supplies.",
         "",
         "## What failed",
         "",

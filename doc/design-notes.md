@@ -1,13 +1,15 @@
 # Kaudro: design notes
 
 These are the design failures we met while building Kaudro, each with what we saw,
-its cause and its fix. Every figure comes from ngspice on the schematic (IHP SG13G2
-models, transistors with estimated wire loads), because neither the model nor an
-extracted layout exists yet. Until the bias block was drawn we ran the loop with a
-stand-in bias outside the repository (an ideal 1 uA into the 4u/2u PMOS diode for
-pb, an ideal vcas and ss tied high), and a note says so where a figure used it. A
-bench named in a note is the deck in benches/ that gave the figure, run by hand at
-the corner given, unless the note names a whole `signoff run`.
+its cause and its fix. Figures come from ngspice with the IHP SG13G2 models. Notes
+1 to 12 come from the first cut, on the schematic with estimated wire loads; until
+the bias block was drawn we ran the loop with a stand-in bias outside the
+repository (an ideal 1 uA into the 4u/2u PMOS diode for pb, an ideal vcas and ss
+tied high), and a note says so where a figure used it. Notes 13 onwards come from
+the repairs after the review of the first cut; their figures are from the
+schematic (`signoff sim ... --schematic`, or scratch decks of the same circuit
+run by hand with ngspice) unless a note says "extracted". A bench named in a note
+is the deck in benches/ that gave the figure, at the corner given.
 
 ## 1. Stage 2's MN3 in moderate inversion: the Miller loop's P2 too low
 
@@ -187,3 +189,133 @@ the corner given, unless the note names a whole `signoff run`.
 - The dropout deck printed vout_head_v only when it found the 2% point; it is now
   printed in every case, and a sweep that never falls 2% prints a note and no
   vdo_mv.
+
+## 13. Start-up kick: the pass device turned fully on before the soft start
+
+- Seen: 0.64 A from VIN at tt, 3.6 V, 2.7 uF (startup bench, iin_peak_ma), and
+  about 0.2 A even with 0.3 uF; the output jumped to 0.45 V before ss moved.
+- Cause: when the bias starts, stage 2's source I2 is live at once, but out1 is
+  still at 0 V. Cm starts uncharged and stage 1 is balanced (ss = fb = 0 V), so
+  nothing lifts out1 to MN3's VGS. MN3 is off, all of I2 goes into MN4, MN5 pulls
+  1.8 mA from the gate and the pass device carries VSG = VIN.
+- Attempts recorded: (1) an NMOS on out2 driven by the start-up node nst: nst sits
+  near 0.7 V and falls as soon as the VIN ramp ends, before out1 is up (1.0 A);
+  (2) a timed hold with a current pushed into out1: too little at hot corners,
+  overshoot at cold ones, and an NMOS switch that cannot pass 0.8 V at VIN = 1.6 V
+  (0.2 to 0.4 A kicks at 1.6 V; also found by the review of the changed plan);
+  (3) the present circuit.
+- Fix: a hold from the bias block, high from the reference's start until a small
+  MIM capacitor (dly) charged from pb passes an NMOS threshold (3 to 5 us). While
+  it is high, stage 3 is off (MNH on out2), ss is held at 0 V, and out1 is driven
+  to MN3's VGS at about 20 uA: 60 uA from a PMOS mirror on VIN (its input switched
+  at ground) into out1, against a replica three MN3 units wide whose source is
+  switched to ground. Every switch has its source at ground or VIN. Peak input
+  current 137 mA at worst, all of it from the soft start into 2.7 uF.
+
+## 14. No input range at 0 V: the output waited for ss
+
+- Seen: at ss_hot, 1.6 V, the output stayed at 0 V for 13 to 17 us after the soft
+  start began, and start-up settling went to 100 to 104 us (limit 100).
+- Cause: with fb and ss near 0 V the tail sits one pair VSG above ground (about
+  0.85 V), while the 4u/10u mirror's VGS at 125 C, ss is 0.8 to 0.96 V. The fb
+  device ran in triode and stage 1 had no gain until ss neared 0.3 V.
+- Fix: the mirror widened to 32u/10u (its VGS 100 to 150 mV lower). The dead time
+  fell to a few microseconds, and the larger mirror also helps stage 1's offset.
+
+## 15. Inrush and settling bind each other through the slew rate
+
+- Seen: with the kick gone, peak input current 157 to 161 mA at tt and ff_hot with
+  2.7 uF and 30 mA, almost independent of the soft-start capacitor (3.2 -> 3.9 pF:
+  161 -> 158 mA).
+- Cause: the output follows the soft start at stage 1's slew rate, I_tail / Cm,
+  so the current into 2.7 uF is Cout I_tail / Cm. The slow corner's settling
+  depends on the same ratio and on the outer loop's time constant Cm / (beta gm1).
+- Attempts recorded: (1) a larger soft-start capacitor: no effect on the peak;
+  (2) Cm 52 -> 56 pF: 152.5 mA; (3) Cm 59 pF, then 62 pF for the phase margin over
+  mismatch (note 19): 137.5 mA, with settling 97.9 us at ss_hot, 1.6 V, 0.3 uF,
+  30 mA (limit 100).
+- Left: at the crossings the corner spread of I_tail / Cm (bias current against
+  MIM capacitance) is wider than the window between the two limits: 199 mA at
+  ss, bcs, -40 C and 99.6 us at ff, wcs, 125 C on the earlier sizing. Breaking the
+  tie takes a start-up current limit or a loop sped up only during the soft start;
+  both are listed as open.
+
+## 16. A supply step re-armed the start-up
+
+- Seen: VIN 1.6 -> 3.6 V in 1 us at tt, 30 mA, 0.3 uF: nst rose to 0.9 V through
+  its 0.49 pF from VIN, the soft-start capacitor was emptied and the output went
+  to 1.41 V before restarting (linestep bench).
+- Cause: once the reference runs, only MDET (about 0.2 uA) holds nst low, and the
+  edge couples about 1 uA into it.
+- Fix: MNL, an NMOS from nst to ground gated by vcas, which is 1.2 V while the
+  reference runs (2.5 to 6 uA of pull-down). Line steps now keep the output
+  within 1.19 to 1.21 V at every corner, load and capacitor.
+
+## 17. Load release: stage 1 winds up behind an off pass device
+
+- Seen: a 0 -> 30 mA step 200 us after a 30 -> 0 mA release drooped 161 to
+  236 mV (loadrelease bench), against 25 mV from a settled state.
+- Cause: after the release the output sits a few mV high and only the divider
+  discharges it; stage 1 integrates that error into out1 for the whole 200 us.
+- Fix: a discharge on VOUT that acts only while the pass device is off. A
+  detector in stage 2 (an NMOS sized as MN4 against 11 nA from pb) raises off when
+  MN4 carries under about 10 nA; off switches about 4 mA through 300 Ohm in the
+  divider block. The first detector level, two NMOS diodes, gave only 0.84 V at
+  ff_hot and the sink drew 74 uA; one PMOS diode to vcas gives a full drive.
+  Second-step droop now 19 to 32 mV; the output dips to 1.179 V at worst after a
+  release.
+
+## 18. Operating points at ss, -40 C with the new start-up nodes
+
+- Seen: the stability bench printed no margin at ss_cold, 100 uA (its operating
+  point fell back to a transient from zero and landed at -0.42 V), and 9 to 17 of
+  30 mismatch samples failed there.
+- Cause: gmin and source stepping both failed. Removing the precharge, the hold
+  or the discharge each let it converge, and two fixes that each converged alone
+  failed together: Newton's path is fragile, not a second state. The first clamps
+  of hold, dly and off were stacks of three NMOS diodes whose inner nodes float
+  when the node is low.
+- Fix: each clamp is one diode-connected PMOS to vcas (no floating node), and the
+  small-signal benches retry the operating point with weaker shunts (rshunt
+  1e10, then 1e11) before they give up; a figure is still printed only from an
+  operating point within 1.2 V +- 2%.
+
+## 19. Stage 2's gain and the phase margin over mismatch
+
+- Seen: over 30 mismatch samples, A2 at 30 mA fell to 1.94 at ss_cold (opt bench,
+  now measured as the AC ratio v(out2)/v(out1), which also reads an extracted
+  driver), and the no-load, 2.7 uF phase margin to 43.7 to 44.9 deg at ff_hot.
+- Cause: N spreads with MN4's mismatch (sigma 26% at no load, where MN4 carries
+  0.16 uA), and A2 at 30 mA was barely above 2 with I2 = 9 units. A larger MN4
+  unit with MN5 at 400u (N kept) cut the spread to 18% but dropped A2 to 1.15 to
+  1.82 and cost 4 to 5 deg of the Miller margin at 30 mA.
+- Fix: I2 = 11 units and the divider at 40 uA (units 4.2 -> 5 kOhm), which pays
+  for it; Cm 62 pF for the no-load margin. A2 at 30 mA 2.5 at worst over 30
+  samples; the no-load margin 46.0 deg at worst over mismatch at ff_hot.
+
+## 20. Dropout exit: the output overshoots by the depth of the windup
+
+- Seen: at 30 mA, VIN 1.22 V (deep dropout) back to 1.8 V in 1 us: peak 1.49 V at
+  ff_hot and 1.46 V at ss_hot (dropexit bench).
+- Cause: in dropout stage 1 winds out1 down to the anti-windup clamp and the gate
+  sits at its floor. On the exit the pass device leaves triode with VSG = 1.7 V and
+  carries about 260 mA, so the output rises at 0.23 V/us until out1 is back.
+- Attempts recorded: (1) a comparator (fb against VREF, 1.25:1 pair) that pulls out2
+  down: 1.36 V, the output then hovering near 1.33 V while out1 recovered; (2) the
+  comparator also enabling out1's precharge, so the windup is removed in about
+  0.3 us: 1.316 V with Cm = 59 pF; its first mirror rested at 0.17 V in regulation
+  and leaked into out2 at 125 C (phase margin 46.9 -> 43.7 deg), so the mirror now
+  runs in weak inversion (rests near 55 mV); (3) with Cm = 62 pF and the output
+  device resized: 1.3202 V. Two PMOS diodes clamping the pass device's VSG did
+  nothing (1.49 V): even at constant VSG the current jumps as the device leaves
+  triode.
+- Left: 1.3202 V at ff_hot against 1.32 V; the comparator's trip point (10 to 20
+  mV above VREF at fb) cannot come lower without it taking part in regulation.
+
+## 21. Devices with VIN across them
+
+- Seen: soa_vds_loadstep 3.6008 V at ss_cold, 3.6 V: the detector's pull-up had its
+  source on VIN and its drain at ground, 0.8 mV below in a transient.
+- Fix: a PMOS in series with its gate on ground, as in the soft start's source,
+  on the detector's and the hold's pull-ups. The worst is now the pass device
+  itself at start-up (3.59994 V).
