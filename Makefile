@@ -9,7 +9,7 @@ SPEC       := build/signoff/kaudro/spec
 # every configuration in signoff/, less the included limits files
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim venv test pytest layout signoff table readme pending clean crossings
+.PHONY: all sim venv test pytest layout rules signoff table readme pending clean crossings
 
 # the steps of test run in the order they are listed
 .NOTPARALLEL:
@@ -29,7 +29,7 @@ $(VENV)/.done:
 
 # pytest first: it takes a minute or two and catches a broken bench or script
 # before the long sign-off run
-test: pytest layout signoff table pending
+test: pytest layout rules signoff table pending
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests
@@ -37,6 +37,11 @@ pytest: venv
 layout:
 	mkdir -p build/layout
 	$(PYTHON_EXE) layout/driver.py build/layout/driver.gds
+
+# the specification's two kit rules measured on the GDS by our own script (the kit's
+# DRC in signoff judges them); it prints the worst of each and fails if it cannot run
+rules: venv layout
+	$(PYTHON) layout/rules.py build/layout/driver.gds
 
 # signoff runs the post scripts as python3, so the venv's comes first on PATH;
 # its last line is the verdict and it exits non-zero on SIGNOFF FAIL or ERROR

@@ -1,10 +1,5 @@
-* offset: the driver's input offset, v(fb) - v(vref), in its closed loop
-* The driver sits among its real neighbours (bias, pass device, divider), wired as
-* kaudro_loop wires them, at 30 mA and 1 uF. VIN ramps up in 10 us, the soft start
-* brings the output up, and the offset is averaged over the last 100 us. VREF comes
-* through 1 kOhm and stage 1 draws no gate current, so v(vref) is the reference.
-* Run over the mismatch samples; a plain run gives the systematic part. Out of
-* regulation (output more than 0.1 V from 1.2 V) no offset is printed.
+* offset: the driver's input offset, v(fb) - v(vref), in its closed loop at 30 mA
+* Among its real neighbours, wired as kaudro_loop wires them; no figure out of regulation.
 .include ../cells/bias.spice
 .include ../cells/pass.spice
 .include ../cells/divider.spice
@@ -13,10 +8,10 @@ vsup vs 0 pwl(0 0 {tramp} {vdd})
 rsup vs vin 0.1
 vref vr 0 0.4
 rref vr vref 1k
-xbias vin 0 pb vcas ss bias
-xdrv vin 0 vref fb ss gate vout pb vcas driver
+xbias vin 0 pb vcas ss hold bias
+xdrv vin 0 vref fb ss gate vout pb vcas hold off driver
 xpass vin gate vout pass
-xdiv vout fb 0 divider
+xdiv vout fb 0 off divider
 cout vout nesr {cout}
 resr nesr 0 {esr+1u}
 .if (iload > 0)

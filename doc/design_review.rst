@@ -1,13 +1,14 @@
 Kaudro: design review
 =====================
 
-Kaudro's plan was reviewed twice before the first cut, and the first cut has had
-one review since. Each failing case is listed here with its severity, what we
-changed (or why nothing), and the run or test that shows the answer. Unless a
-line names another run, figures come from the whole ``signoff run
-signoff/kaudro.toml`` of 2026-12-24 on the schematic (transistors with estimated
-wire loads). Nothing here comes from the model or an extracted layout, because
-neither exists yet. "Met" means the figure holds its limit at every corner listed.
+Kaudro's plan was reviewed twice before the first cut, the first cut once, and the
+changes made after that review twice more. Each failing case is listed here with
+its severity, what we changed (or why nothing), and the run or test that shows the
+answer. The figures of the first two tables come from the whole ``signoff run
+signoff/kaudro.toml`` of the first cut (commit c5787a9, schematic with estimated
+wire loads); the circuit has changed since, and the current figure of every row,
+with the driver extracted from its layout, is in the README's table of results.
+Nothing here comes from the model, which is not built yet.
 
 Review of the plan
 ------------------
@@ -323,3 +324,45 @@ plan alone. The first round found four faults.
      - low
      - The inrush is Cout I_tail / Cm; Cm was raised to 62 pF.
      - Row startup_inrush: met.
+
+The second round read the changes that followed (the overshoot comparator and its
+use of the precharge, the clamps and the resizing) and found three faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 30 29
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - run or test
+   * - C5
+     - The dropout-exit peak exceeds 1.32 V with 0.3 uF (a reduced circuit gave
+       1.33 to 1.36 V): the output rises 2.5 times faster, the comparator trips
+       19 to 28 mV above VREF at fb (not the 10 mV planned) and the gate needs 0.14
+       to 0.24 us to reach VIN.
+     - medium
+     - None yet. The row is at 1 uF, where the peak is also just over the limit;
+       it stays open with its attempts (design notes, "Dropout exit").
+     - Own row dropout_exit_peak (1 uF): listed in signoff/pending.
+   * - C6
+     - Over mismatch the comparator's trip moves with sigma 2.9 mV at fb, and
+       the peak by about 2.9 mV per mV: about a third of parts exceed 1.32 V at
+       ff, 125 C.
+     - medium
+     - None yet, for the same reason as C5. The same analysis found no trip in
+       regulation: the lowest of 200 samples trips 11.2 mV above VREF (1.234 V
+       at the output).
+     - As C5.
+   * - C7
+     - With ov as the enable, the precharge drove out1 to MN3's VGS at 20 uA,
+       far above its level at 30 mA, so the pass device stayed off after the
+       peak. Measured: the output fell to 1.019 V at ff_hot, 1 uF.
+     - low
+     - On an overshoot the precharge runs at a third of its start-up current
+       (2 uA into the mirror), through a wider switch. Measured: the output stays
+       at 1.199 V or above after the peak and is within 2% of 1.2 V 15 to 25 us
+       after the exit.
+     - dropexit bench at ff_hot and ss_hot, 0.3 and 1 uF (scratch runs of the
+       same deck, lowest output after the peak); no row bounds the dip.
