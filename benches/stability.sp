@@ -47,13 +47,16 @@ if vout_op_v >= 1.176 & vout_op_v <= 1.224
   alter vpo ac=1
   ac dec 40 1 1g
   let tv = -v(fb_div)/v(fb_amp)
+  set outer_plot = $curplot
   alter vpo ac=0
   alter iio ac=1
   ac dec 40 1 1g
   * Tian's T = (Tv Ti - 1)/(Tv + Ti + 2) with Ti = -(1 + i)/i, written without
-  * dividing by i, because i is exactly 0 when the break is unilateral.
+  * dividing by i, because i is exactly 0 when the break is unilateral. Tv's plot
+  * is found by name: an operating point that fell back to a transient shifts
+  * the numbering of the ac plots.
   let ip = i(vpo)
-  let t = (ac1.tv*(1+ip) + ip)/(1 - ip - ac1.tv*ip)
+  let t = ({$outer_plot}.tv*(1+ip) + ip)/(1 - ip - {$outer_plot}.tv*ip)
   wrdata outer.txt t
   alter iio ac=0
 
@@ -61,11 +64,12 @@ if vout_op_v >= 1.176 & vout_op_v <= 1.224
   alter vpm ac=1
   ac dec 40 1 1g
   let tv = -v(vout)/v(cmb)
+  set miller_plot = $curplot
   alter vpm ac=0
   alter iim ac=1
   ac dec 40 1 1g
   let ip = i(vpm)
-  let t = (ac3.tv*(1+ip) + ip)/(1 - ip - ac3.tv*ip)
+  let t = ({$miller_plot}.tv*(1+ip) + ip)/(1 - ip - {$miller_plot}.tv*ip)
   wrdata miller.txt t
 else
   echo "note: output at the operating point outside 1.176 to 1.224 V, so no loop data"

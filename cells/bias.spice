@@ -55,7 +55,7 @@ xmsu pb nst gnd gnd sg13_hv_nmos w=1u l=1u ng=1
 xmsu2 vcp nst gnd gnd sg13_hv_nmos w=1u l=1u ng=1
 xmdis iss nst gnd gnd sg13_hv_nmos w=10u l=1u ng=1
 
-* hold: high from the reference's start until dly passes MNI's threshold, 3 to 5 us
+* hold: high from the reference's start until dly passes MNI's threshold, about 2 us
 xmpd dly pb vin vin sg13_hv_pmos w=1u l=4u ng=1
 xcdly dly gnd cap_cmim w=18u l=18u
 xmdr dly nst gnd gnd sg13_hv_nmos w=2u l=1u ng=1

@@ -23,7 +23,7 @@ xmn11 nl nl gnd gnd sg13_hv_nmos w=1u l=4u ng=1
 xmn12 na nl gnd gnd sg13_hv_nmos w=1u l=4u ng=1
 xmp10 out1 na tail tail sg13_hv_pmos w=4u l=5u ng=1
 
-* overshoot comparator: ov rises once fb passes VREF by 10 to 20 mV (the output near 1.25 V)
+* overshoot comparator: ov rises once fb passes VREF by 19 to 28 mV (the output 1.26 to 1.28 V)
 xmpv0 tv pb vin vin sg13_hv_pmos w=16u l=2u ng=2
 * the fb device is 1.25 times wider: the offset that keeps ov low in regulation
 xmpva dva inn tv tv sg13_hv_pmos w=10u l=2u ng=2

@@ -25,7 +25,7 @@ in the bias block, brings the output up in regulation.
 ```
 
 Start-up runs in a fixed order. While the bias reference starts, its start-up
-node holds ss at 0 V. Once the reference runs, a hold of 2 to 5 us keeps stage 3
+node holds ss at 0 V. Once the reference runs, a hold of about 2 us keeps stage 3
 off and drives out1 to MN3's working VGS (a replica of MN3 fed from a PMOS mirror),
 so the Miller capacitor is charged before the loop closes and the pass device
 cannot turn on by itself. Then ss ramps and the output follows it at stage 1's
@@ -35,7 +35,7 @@ start-up node is held low, so a supply step cannot restart the sequence.
 Two circuits act only outside regulation. When the pass device is fully off (MN4
 carries under about 10 nA, for example after a load release), a 300 Ohm switch on
 VOUT in the divider block discharges the overshoot before stage 1 winds up. When
-the output rises about 50 mV above 1.2 V (a comparator of fb against VREF, for
+the output rises 60 to 80 mV above 1.2 V (a comparator of fb against VREF, for
 example on an exit from dropout), stage 3 is turned off and out1 is driven back to
 its working level.
 

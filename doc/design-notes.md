@@ -205,7 +205,7 @@ is the deck in benches/ that gave the figure, at the corner given.
   (0.2 to 0.4 A kicks at 1.6 V; also found by the review of the changed plan);
   (3) the present circuit.
 - Fix: a hold from the bias block, high from the reference's start until a small
-  MIM capacitor (dly) charged from pb passes an NMOS threshold (3 to 5 us). While
+  MIM capacitor (dly) charged from pb passes an NMOS threshold (1.6 to 2.6 us). While
   it is high, stage 3 is off (MNH on out2), ss is held at 0 V, and out1 is driven
   to MN3's VGS at about 20 uA: 60 uA from a PMOS mirror on VIN (its input switched
   at ground) into out1, against a replica three MN3 units wide whose source is
@@ -309,7 +309,7 @@ is the deck in benches/ that gave the figure, at the corner given.
   device resized: 1.3202 V. Two PMOS diodes clamping the pass device's VSG did
   nothing (1.49 V): even at constant VSG the current jumps as the device leaves
   triode.
-- Left: 1.3202 V at ff_hot against 1.32 V; the comparator's trip point (10 to 20
+- Left: 1.3202 V at ff_hot against 1.32 V; the comparator's trip point (19 to 28
   mV above VREF at fb) cannot come lower without it taking part in regulation.
 
 ## 21. Devices with VIN across them
