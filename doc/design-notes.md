@@ -309,7 +309,8 @@ is the deck in benches/ that gave the figure, at the corner given.
   device resized: 1.3202 V. Two PMOS diodes clamping the pass device's VSG did
   nothing (1.49 V): even at constant VSG the current jumps as the device leaves
   triode.
-- Left: 1.3202 V at ff_hot against 1.32 V; the comparator's trip point (19 to 28
+- Left: 1.3202 V at ff_hot on the schematic and 1.3435 V with the driver extracted
+  (CI run of 2026-12-24), against 1.32 V; the comparator's trip point (19 to 28
   mV above VREF at fb) cannot come lower without it taking part in regulation.
 
 ## 21. Devices with VIN across them
