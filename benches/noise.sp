@@ -11,11 +11,14 @@ rref vr vref 1k noisy=0
 xdut vin vout vref 0 kaudro
 cout vout nesr {cout}
 resr nesr 0 {esr+1u}
-.if (iload > 0)
-iload vout 0 {iload}
-.endif
+* the load: iload drawn only once the rail is up, as a real load; an ideal sink
+* drags an unpowered output negative and leaves Newton no path to regulation
+bload vout 0 i = {iload}*min(1, max(v(vout), 0)/0.1)
 
 .control
+* When Newton, gmin and source stepping all fail, ngspice falls back to a transient;
+* make that a whole start-up (500 us) so that it ends settled.
+optran 1 1 1 1u 500u 0
 op
 let vout_op_v = v(vout)
 * The regulator has a second DC solution with its bias off, and Newton's path to

@@ -10,11 +10,17 @@ vref vr 0 dc 0.4 ac 1
 rref vr vref 1k
 xdut vin vout vref 0 kaudro
 cout vout 0 {cout}
-iload vout 0 dc 0
+* the load: iload drawn only once the rail is up, as a real load; an ideal sink
+* drags an unpowered output negative and leaves Newton no path to regulation
+vil nil 0 dc 0
+bload vout 0 i = v(nil)*min(1, max(v(vout), 0)/0.1)
 
 .control
+* When Newton, gmin and source stepping all fail, ngspice falls back to a transient;
+* make that a whole start-up (500 us) so that it ends settled.
+optran 1 1 1 1u 500u 0
 foreach il 0 30m
-  alter iload dc=$il
+  alter vil dc=$il
   op
   let vout_op = v(vout)
   * the same retries as the small-signal benches

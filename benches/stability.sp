@@ -18,11 +18,14 @@ iim 0 vout dc 0 ac 0
 
 cout vout nesr {cout}
 resr nesr 0 {esr+1u}
-.if (iload > 0)
-iload vout 0 {iload}
-.endif
+* the load: iload drawn only once the rail is up, as a real load; an ideal sink
+* drags an unpowered output negative and leaves Newton no path to regulation
+bload vout 0 i = {iload}*min(1, max(v(vout), 0)/0.1)
 
 .control
+* When Newton, gmin and source stepping all fail, ngspice falls back to a transient;
+* make that a whole start-up (500 us) so that it ends settled.
+optran 1 1 1 1u 500u 0
 save v(fb_div) v(fb_amp) v(vout) v(cmb) i(vpo) i(vpm)
 op
 let vout_op_v = v(vout)

@@ -320,3 +320,21 @@ is the deck in benches/ that gave the figure, at the corner given.
 - Fix: a PMOS in series with its gate on ground, as in the soft start's source,
   on the detector's and the hold's pull-ups. The worst is now the pass device
   itself at start-up (3.59994 V).
+
+## 22. Operating points lost over mismatch with the driver extracted
+
+- Seen: at ss_cold, 2 or 3 of 30 mismatch samples gave no figure in opt and
+  stability. In opt, the 30 mA operating point failed outright ("Transient op
+  failed, timestep too small"), which voids the run. In stability at no load, the
+  fallback transient ended after 10 us with the soft start still charging, so the
+  outer loop's gain never reached 1.
+- Cause: the benches' load was an ideal 30 mA sink, which drags an unpowered
+  output negative, so neither source stepping nor the fallback transient has a
+  path up from 0 V. ngspice's fallback transient lasts 10 us, a tenth of the
+  start-up.
+- Fix: the small-signal benches draw iload only once the output is above 0.1 V
+  (a B source, the same form as the dropout bench's; at 1.2 V it is exactly iload
+  with no conductance), and their fallback transient (`optran`) runs for 500 us,
+  a whole start-up. All 30 samples at ss_cold give figures: A2 at 30 mA 2.31 at
+  worst, phase margin 54.6 deg at no load with 2.7 uF and 70.4 deg at 30 mA with
+  0.3 uF (signoff sim, driver extracted).
