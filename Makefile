@@ -69,4 +69,4 @@ clean:
 # each block's short benches at the crossings of the ranges, outside CI: the record
 # goes to doc/crossings.md
 crossings: venv layout
-	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" python3 tools/crossings.py --out doc/crossings.md
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" python3 tools/crossings.py --out doc/crossings.md $(if $(JOBS),--jobs $(JOBS))

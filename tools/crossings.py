@@ -23,8 +23,9 @@ BENCHES = [
 ROW = re.compile(r"^row (\S+), (met|missed|not met|failed)\b(.*)$")
 
 
-def run(bench, corner, extra, schematic):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, *extra] + (["--schematic"] if schematic else [])
+def run(bench, corner, extra, schematic, jobs):
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", str(jobs), *extra]
+    command += ["--schematic"] if schematic else []
     done = subprocess.run(command, capture_output=True, text=True)
     lines = (done.stdout + done.stderr).splitlines()
     rows = [line for line in lines if line.startswith("row ")]
@@ -38,6 +39,7 @@ def run(bench, corner, extra, schematic):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="doc/crossings.md")
+    parser.add_argument("--jobs", type=int, default=8, help="cores for each signoff sim")
     parser.add_argument("--schematic", action="store_true", help="simulate the driver's schematic, not its extraction")
     args = parser.parse_args()
 
@@ -48,7 +50,7 @@ def main():
     for corner in CORNERS:
         body = []
         for bench, extra in BENCHES:
-            rows, runs = run(bench, corner, extra, args.schematic)
+            rows, runs = run(bench, corner, extra, args.schematic, args.jobs)
             if rows is None:
                 broken.append(f"{bench} at {corner}")
                 body += [f"- {bench}: the run failed; its last lines:", "", "```", *runs, "```", ""]
