@@ -51,5 +51,9 @@ else
 end
 set filetype=ascii
 write soa.raw
+* the curve for the datasheet, against time: VIN first falls from the corner's supply
+set wr_singlescale
+set wr_vecnames
+wrdata dropout.txt v(vin) v(vout)
 .endc
 .end

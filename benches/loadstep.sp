@@ -7,6 +7,7 @@
 .include ../cells/kaudro.spice
 .param iload=30m cout=1u esr=0 tramp=10u
 .param tstep=300u trel=500u
+.csparam iload_max = {iload}
 vsup vs 0 pwl(0 0 {tramp} {vdd})
 rsup vs vin 0.1
 vref vr 0 0.4
@@ -50,5 +51,10 @@ echo "dv_mv = $&dv_mv"
 echo "dv_release_mv = $&dv_release_mv"
 set filetype=ascii
 write soa.raw
+* the waveforms for the datasheet, after soa.raw so that it keeps only the circuit's vectors
+let iout = v(vout)*v(nk)*iload_max/1.2
+set wr_singlescale
+set wr_vecnames
+wrdata loadstep.txt v(vout) iout
 .endc
 .end

@@ -42,6 +42,10 @@ if vout_op_v >= 1.176 & vout_op_v <= 1.224
   let ps = 20*log10(abs(v(vin)/v(vout)))
   meas ac psrr_20k_db find ps at=20k
   meas ac psrr_1m_db find ps at=1meg
+  * the curve for the datasheet
+  set wr_singlescale
+  set wr_vecnames
+  wrdata psrr.txt ps
 else
   echo "note: output at the operating point outside 1.176 to 1.224 V, so no rejection figure"
 end

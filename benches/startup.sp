@@ -39,5 +39,10 @@ echo "vout_end_v = $&vout_end_v"
 echo "iin_peak_ma = $&iin_peak_ma"
 set filetype=ascii
 write soa.raw
+* the waveforms for the datasheet, after soa.raw so that it keeps only the circuit's vectors
+let iin = -i(vsup)
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt v(vin) v(vout) iin
 .endc
 .end
