@@ -99,6 +99,15 @@ def clean(run):
     assert not run.errors, "\n".join(run.errors) + "\n" + run.log[-3000:]
 
 
+def read_curves(path):
+    """{name: column} of a file from wrdata with wr_vecnames and wr_singlescale (the datasheet's curves)."""
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    data = np.loadtxt(lines[1:], ndmin=2)
+    assert data.shape[1] == len(names)
+    return dict(zip(names, data.T))
+
+
 # regulate
 
 def load_resistor(iload=0.03):
@@ -153,6 +162,16 @@ def test_psrr_is_input_over_output(tmp_path, standin, at_20k, at_1m):
     assert run.value("vout_op_v") == pytest.approx(1.2, abs=1e-6)
     assert run.value("psrr_20k_db") == pytest.approx(at_20k, abs=0.01)
     assert run.value("psrr_1m_db") == pytest.approx(at_1m, abs=0.01)
+
+
+def test_psrr_writes_its_curve(tmp_path):
+    """psrr.txt holds the one-pole stand-in's rejection at every frequency of the sweep, 100 Hz to 10 MHz."""
+    run = run_bench(tmp_path, "psrr", "standin_psrr_pole.spice")
+    clean(run)
+    curve = read_curves(tmp_path / "psrr.txt")
+    assert list(curve) == ["frequency", "ps"]
+    assert curve["frequency"][[0, -1]] == pytest.approx([100, 10e6])
+    assert curve["ps"] == pytest.approx([psrr_pole_db(freq) for freq in curve["frequency"]], abs=0.01)
 
 
 def test_psrr_with_an_open_output_prints_nothing(tmp_path):
@@ -442,6 +461,19 @@ def test_dropout_at_the_two_percent_point(tmp_path):
     assert run.value("vdo_mv") == pytest.approx((vin_do - vlim) * 1000, abs=0.01)
 
 
+def test_dropout_writes_its_curve(tmp_path):
+    """dropout.txt: VIN ends at 1.0 V less 0.1 Ohm times 28.8 mA (the 30 mA load less the 1.2 mA that
+    1 uF gives up while the output falls at twice VIN's 0.6 mV/us), and every output point is the
+    stand-in's min(1.2 + 0.01 (vin - 2.2), 2 (vin - 0.7)) of its VIN."""
+    run = run_bench(tmp_path, "dropout", "standin_dropout.spice")
+    clean(run)
+    waves = read_curves(tmp_path / "dropout.txt")
+    assert list(waves) == ["time", "v(vin)", "v(vout)"]
+    vin = waves["v(vin)"]
+    assert vin[-1] == pytest.approx(1.0 - 0.1 * (0.03 - 1e-6 * 2 * 0.6e3), abs=1e-6)
+    assert waves["v(vout)"] == pytest.approx(np.minimum(1.2 + 0.01 * (vin - 2.2), 2 * (vin - 0.7)), abs=1e-6)
+
+
 def test_dropout_never_reached_prints_no_figure(tmp_path):
     """An output held at 0.5 V never falls 2%: the deck finds no crossing, says so, and prints no
     vdo_mv number. The post script (soa.py) is not run: it needs the product's MOS devices."""
@@ -524,6 +556,21 @@ def test_loadstep_follows_its_step_times(tmp_path):
     clean(run)
     rload = load_resistor()
     assert run.value("dv_mv") == pytest.approx(1.2 * 0.5 / (rload + 0.5) * 1000, abs=0.01)
+
+
+def test_loadstep_writes_its_waveforms(tmp_path):
+    """loadstep.txt: no load before the step at 300 us, 30 mA x 40 / 40.5 while it is held (the
+    output 14.8 mV low behind 0.5 Ohm), none after the release at 500 us."""
+    run = run_bench(tmp_path, "loadstep", "standin_rout.spice")
+    clean(run)
+    waves = read_curves(tmp_path / "loadstep.txt")
+    assert list(waves) == ["time", "v(vout)", "iout"]
+    time, load = waves["time"], waves["iout"]
+    assert np.all(load[(time > 50e-6) & (time < 299e-6)] == pytest.approx(0, abs=1e-12))
+    held = (time > 400e-6) & (time < 499e-6)
+    assert np.all(load[held] == pytest.approx(0.03 * 40 / 40.5, rel=1e-4))
+    assert np.all(waves["v(vout)"][held] == pytest.approx(1.2 * 40 / 40.5, rel=1e-4))
+    assert np.all(load[time > 502e-6] == pytest.approx(0, abs=1e-12))
 
 
 # powercycle
@@ -631,6 +678,20 @@ def test_startup_input_current_peak(tmp_path, vdd, tramp):
     ramp = float(tramp[:-1]) * 1e-6
     peak = (10e-9 * vdd / ramp + vdd / 3.3e3) * 1000
     assert run.value("iin_peak_ma") == pytest.approx(peak, rel=0.01)
+
+
+def test_startup_writes_its_waveforms(tmp_path):
+    """startup.txt: VIN ramps to 3.3 V, the output is 1.2 V at the end, the input current is the printed
+    peak at most and 3.3 V / 3.3 kOhm once the ramp is over."""
+    run = run_bench(tmp_path, "startup", "standin_inrush.spice", vdd=3.3)
+    clean(run)
+    waves = read_curves(tmp_path / "startup.txt")
+    assert list(waves) == ["time", "v(vin)", "v(vout)", "iin"]
+    assert waves["time"][-1] == pytest.approx(410e-6)
+    assert waves["v(vin)"][-1] == pytest.approx(3.3, abs=1e-3)
+    assert waves["v(vout)"][-1] == pytest.approx(1.2, abs=1e-6)
+    assert waves["iin"][-1] == pytest.approx(3.3 / 3.3e3, rel=1e-3)
+    assert waves["iin"].max() * 1000 == pytest.approx(run.value("iin_peak_ma"), rel=1e-4)
 
 
 # linestep
