@@ -9,7 +9,7 @@ SPEC       := build/signoff/kaudro/spec
 # every configuration in signoff/, less the included limits files
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim venv test pytest layout rules signoff table readme pending clean crossings
+.PHONY: all sim venv test pytest layout rules signoff table readme pending clean crossings datasheet
 
 # the steps of test run in the order they are listed
 .NOTPARALLEL:
@@ -62,6 +62,11 @@ table:
 # after a whole run, the README's table of results rewritten in place
 readme:
 	python3 tools/table.py --spec $(SPEC) --run "$(RUN_NAME)" --splice README.md
+
+# after a whole run and make sweeps: doc/datasheet.md and its plots in doc/datasheet/,
+# outside make test; it fails, naming each part, when a waveform or a record is missing
+datasheet: venv
+	$(PYTHON) tools/datasheet.py --run build/signoff/kaudro --records doc/records --name "$(RUN_NAME)"
 
 clean:
 	rm -rf build

@@ -178,6 +178,11 @@ phase_margin at tt, each loop (deg):
 - `make layout`: layout/driver.py writes build/layout/driver.gds, run with the
   Python named by PYTHON_EXE (/opt/eda/bin/python unless set).
 - `make readme`: after a whole run, rewrites the results block above.
+- `make datasheet`: after a whole run and `make sweeps`, writes doc/datasheet.md
+  and its plots in doc/datasheet/ from build/signoff/kaudro and the sweep records
+  in doc/records (tools/datasheet.py). It is not part of `make test`. A plot whose
+  waveform or record is missing stays out with its reason in the datasheet, and
+  the command fails naming it.
 - `make crossings`: runs each block's short benches at the crossings of the
   specification's ranges (outside CI, about ten minutes) and writes the record
   doc/crossings.md, which names its commit and what failed.
@@ -202,7 +207,9 @@ phase_margin at tt, each loop (deg):
   signoff runs after them (pm.py: phase margins from Tian's loop gain; soa.py:
   the safe operating area). The psrr, noise, stability and opt benches print the
   output at their operating point (vout_op_v, one a load in opt) and no other
-  figure when it lies outside 1.176 to 1.224 V.
+  figure when it lies outside 1.176 to 1.224 V. The psrr, startup, loadstep and
+  dropout benches also write the curves that the datasheet plots into their run
+  folders with wrdata (psrr.txt, startup.txt, loadstep.txt, dropout.txt).
 - signoff/: kaudro.limits.toml (an equal copy of the locked limits),
   kaudro.toml (cells, benches, the project's own rows), driver.toml (the drawn
   driver: DRC, LVS, extraction and its input offset), pending.
@@ -210,6 +217,7 @@ phase_margin at tt, each loop (deg):
   wired by hand), rules.py (the specification's two kit rules measured on a GDS:
   LU.b and the space beside wide metal), png.py (doc/driver_layout.png).
 - tools/table.py: the README's results block from a run's spec folder.
+  tools/datasheet.py: doc/datasheet.md and its plots.
   tools/crossings.py and crossings.toml: the crossings run.
 - tests/: the pytest suite. tests/cases/ holds the inputs it uses (stand-ins with
   known answers, sample data), tests/faults/ the planted faults that signoff
