@@ -9,7 +9,7 @@ SPEC       := build/signoff/kaudro/spec
 # every configuration in signoff/, less the included limits files
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim venv test pytest layout rules signoff table readme pending clean crossings
+.PHONY: all sim venv test pytest layout model rules signoff table readme pending clean crossings
 
 # the steps of test run in the order they are listed
 .NOTPARALLEL:
@@ -38,6 +38,13 @@ layout:
 	mkdir -p build/layout
 	$(PYTHON_EXE) layout/driver.py build/layout/driver.gds
 
+# the Verilog-A model, compiled for ngspice; the model bench loads it with pre_osdi
+model: build/model/kaudro.osdi
+
+build/model/kaudro.osdi: model/kaudro.va
+	mkdir -p build/model
+	openvaf model/kaudro.va -o $@
+
 # the specification's two kit rules measured on the GDS by our own script (the kit's
 # DRC in signoff judges them); it prints the worst of each and fails if it cannot run
 rules: venv layout
@@ -45,7 +52,7 @@ rules: venv layout
 
 # signoff runs the post scripts as python3, so the venv's comes first on PATH;
 # its last line is the verdict and it exits non-zero on SIGNOFF FAIL or ERROR
-signoff: venv layout
+signoff: venv layout model
 	@set -e; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
 	  PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(SIGNOFF) run $$c; \
