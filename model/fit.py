@@ -44,8 +44,9 @@ PASS_VIN = (1.3, 3.8, 0.05)
 PASS_AC_VSG = tuple(round(0.40 + 0.05 * k, 2) for k in range(15))
 PASS_AC_FREQ = 100e3
 
-ERROR_LINE = re.compile(r"^\s*error\b|timestep too small|simulation\(s\) aborted|simulation interrupted",
-                        re.IGNORECASE)
+# ngspice's errors, and the warning that a saved or written vector does not exist
+ERROR_LINE = re.compile(r"^\s*error\b|timestep too small|simulation\(s\) aborted|simulation interrupted|"
+                        r"is not available or has zero length", re.IGNORECASE)
 
 
 class FitError(Exception):
@@ -881,12 +882,16 @@ def main():
     for i, (load, cout) in enumerate(MARGIN_CASES):
         card = cards[card_name(vdd, load)]
         try:
-            tr_margin = min(pm.phase_margin(*pm.read_loop(folder / f"tr_{loop}_{i}.txt"), loop)[0]
-                            for loop in ("outer", "miller"))
             model_margin = min(pm.phase_margin(loop_freq, model_response(card, vdd, cout, loop_freq, ut, loop), loop)[0]
                                for loop in ("outer", "miller"))
         except pm.LoopError as error:
-            raise FitError(str(error)) from None
+            raise FitError(f"the model's {error}") from None
+        # a loop that the transistors lack (a wiring fault) leaves their margin undecided, not the bench failed
+        try:
+            tr_margin = min(pm.phase_margin(*pm.read_loop(folder / f"tr_{loop}_{i}.txt"), loop)[0]
+                            for loop in ("outer", "miller"))
+        except pm.LoopError as error:
+            tr_margin = str(error)
         margins.append((load, model_margin, tr_margin))
 
     where, delta = worst(delta_point)
@@ -901,7 +906,10 @@ def main():
     for load, model_margin, tr_margin in margins:
         label = "noload_2u7" if load == 0 else "30m_0u3"
         print(f"pm_model_{label}_deg = {model_margin:.4g}")
-        print(f"pm_transistors_{label}_deg = {tr_margin:.4g}")
+        if isinstance(tr_margin, str):
+            print(f"# the transistors' margin at {load:g} A is undecided: {tr_margin}")
+        else:
+            print(f"pm_transistors_{label}_deg = {tr_margin:.4g}")
     print(f"model_cpu_s = {model_cpu:.3g}")
     print(f"bench_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.4g}")
     print(f"# model cards in {folder / 'kaudro_model.lib'}; the bench took {time.time() - start:.0f} s")
