@@ -1,4 +1,8 @@
-// Kaudro behavioural model: the loop's small-signal stages around a large-signal pass device
+// Kaudro, behavioural: the loop's stages as transconductances into their nodes, the supply's paths
+// into those nodes, and one fitted large-signal law for the pass device and MP3. A card from
+// model/fit.py holds one operating point (iload, vfit). A load step shows the pass device's
+// large-signal current and the loop's response with that point's gains, but not the bias moving
+// with the load, the clamps, the discharge switch or the start-up circuits.
 `include "constants.vams"
 `include "disciplines.vams"
 
@@ -100,12 +104,14 @@ module kaudro(vin, vout, vref, gnd);
     analog begin
         ut = $vt;
 
-        // gate capacitances at the card's pass current
+        // gate capacitances at the card's pass current, the load and the divider's
         ipass = iload + 1.2 / (rtop + rbot);
         cgs = cgs0 + cgs1 * ipass / (ipass + icap);
         cgd = cgd0 + cgd1 * ipass / (ipass + icap);
 
-        // supply paths: each lag node follows VIN through its time constant (1 S against tau F)
+        // supply paths: each lag node follows VIN through its time constant (1 S against tau F).
+        // Every term is a contribution of its own: OpenVAF dropped the lag terms of one long sum
+        // into the gate, and tests/test_fit.py checks the compiled model against its equations.
         I(l1a, gnd) <+ V(l1a, vin) + ts1a * ddt(V(l1a, gnd));
         I(l1b, gnd) <+ V(l1b, vin) + ts1b * ddt(V(l1b, gnd));
         I(l1c, gnd) <+ V(l1c, vin) + ts1c * ddt(V(l1c, gnd));

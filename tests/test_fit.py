@@ -1,7 +1,6 @@
 """Known-answer tests of model/fit.py's measurements and fits, and of the compiled model against its equations."""
 
 import math
-import os
 import shutil
 import subprocess
 import sys

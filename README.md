@@ -51,6 +51,28 @@ schematics.
 | vref | input | 0.4 V reference, from outside |
 | gnd | supply | ground and substrate |
 
+## The model
+
+model/kaudro.va is a Verilog-A model of the regulator with the same four pins, compiled
+by OpenVAF for ngspice. It is written as the loop's equations: stage 1 as gm1 (with the
+pair's own pole) into out1, stages 2 and 3 as transconductances into out2 and the gate,
+Cm, the divider with C2 and C3, and the paths by which VIN reaches out1, out2 and the
+gate. The pass device and MP3 follow one fitted I-V law in VSG and VSD, so the model
+regulates from 1.6 to 3.6 V and its pass current is large-signal. A card describes one
+operating point (`iload`, and `vfit`, the VIN it was fitted at); the gains of stages 1
+to 3 and the supply paths are small-signal values of that point.
+
+model/fit.py is the `model` bench. At each corner it runs block benches (the driver
+with the bias, pass device and divider wired by the bench itself, both loops closed at
+DC and opened for AC, at six loads and three VINs; the pass device alone; the divider
+alone; stage 1's input noise), fits a card for every point into kaudro_model.lib in the
+run folder, and compares the model's PSRR at 20 kHz, 30 mA, 1 uF with the transistors'
+(`psrr_20k_delta_db`, row model_psrr_20k). It also prints the agreement from 10 Hz to
+10 MHz and the phase margins of both, the model's from its equations in numpy. A load
+step on the model shows the pass device's large-signal current and the loop's response
+with the gains of the card's load, but not the bias moving with the load, the clamps,
+the discharge switch or the start-up circuits.
+
 ## Results
 
 The block below is written by `make readme` after a whole `signoff run
@@ -175,6 +197,8 @@ phase_margin at tt, each loop (deg):
   results to build/results.md and prints signoff/pending. The pytest suite comes
   first because it takes seconds and catches a broken bench or script before
   the many minutes of sign-off.
+- `make model`: OpenVAF compiles model/kaudro.va into build/model/kaudro.osdi, which
+  the model bench loads; `make signoff` builds it first.
 - `make layout`: layout/driver.py writes build/layout/driver.gds, run with the
   Python named by PYTHON_EXE (/opt/eda/bin/python unless set).
 - `make readme`: after a whole run, rewrites the results block above.
@@ -191,6 +215,7 @@ phase_margin at tt, each loop (deg):
   that failed stands in signoff/pending, the one list of what is not met yet, which
   `make test` prints; SIGNOFF FAIL or ERROR fails CI.
 - ngspice 45 with OSDI, and the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2).
+- OpenVAF, for the Verilog-A model.
 - python3 with venv and pip; `make test` installs the Python packages itself.
 
 ## Files
@@ -203,6 +228,8 @@ phase_margin at tt, each loop (deg):
   the safe operating area). The psrr, noise, stability and opt benches print the
   output at their operating point (vout_op_v, one a load in opt) and no other
   figure when it lies outside 1.176 to 1.224 V.
+- model/: kaudro.va (the Verilog-A model) and fit.py (the model bench: block benches,
+  fit, and the comparison with the transistors).
 - signoff/: kaudro.limits.toml (an equal copy of the locked limits),
   kaudro.toml (cells, benches, the project's own rows), driver.toml (the drawn
   driver: DRC, LVS, extraction and its input offset), pending.
