@@ -1,8 +1,4 @@
-// Kaudro, behavioural: the loop's stages as transconductances into their nodes, the supply's paths
-// into those nodes, and one fitted large-signal law for the pass device and MP3. A card from
-// model/fit.py holds one operating point (iload, vfit). A load step shows the pass device's
-// large-signal current and the loop's response with that point's gains, but not the bias moving
-// with the load, the clamps, the discharge switch or the start-up circuits.
+// Kaudro behavioural model: the loop's stages, the supply's paths and a large-signal pass device
 `include "constants.vams"
 `include "disciplines.vams"
 
@@ -13,7 +9,8 @@ module kaudro(vin, vout, vref, gnd);
     // the supply paths' lags: VIN through a first-order low-pass each
     electrical l1a, l1b, l1c, l2a, l2b, l2c, l3a, l3b, l3c;
 
-    // operating point that the card was fitted at
+    // operating point that the card was fitted at. Stages 1 to 3 and the supply paths keep this
+    // point's gains in a load step; the bias, clamps, discharge and start-up are not modelled.
     parameter real iload = 30e-3 from [0:inf);
     parameter real vfit = 3.3 from (0:inf);
     parameter real vg0 = 2.4;

@@ -338,3 +338,43 @@ is the deck in benches/ that gave the figure, at the corner given.
   a whole start-up. All 30 samples at ss_cold give figures: A2 at 30 mA 2.31 at
   worst, phase margin 54.6 deg at no load with 2.7 uF and 70.4 deg at 30 mA with
   0.3 uF (signoff sim, driver extracted).
+
+## 23. The model's supply paths: a plain conductance and capacitance missed by 3.8 dB
+
+- Seen: with each supply path into out1, out2 and the gate as G + sC, the model's
+  PSRR at 20 kHz missed the transistors' by 3.76 dB at ff_hot, 3.6 V (model bench).
+- Cause: VIN reaches out1 through the bias with a lead-lag, a zero near 400 Hz and
+  a pole near 3 kHz, which G + sC cannot follow.
+- Fix: each path is a constant, a capacitance and three high-pass terms, fitted
+  from 10 Hz to 10 MHz. The first fits paired near-equal time constants with large
+  opposite coefficients that cancelled, so every corner frequency is now kept inside
+  the band and at least three times from the next.
+
+## 24. OpenVAF dropped terms of a long contribution
+
+- Seen: the compiled model's PSRR was 59 dB where its own equations in numpy gave
+  52 dB at 1.6 V and 63 dB at 3.6 V.
+- Cause: a single contribution into the gate that summed every supply term lost some
+  of them in the compiled model.
+- Fix: every supply term is its own contribution. A pytest compares the compiled
+  model with the equations in numpy; it also caught a gate-capacitance formula that
+  differed between the .va file and fit.py.
+
+## 25. Stage 1's gm without its pole: the model's margin 8 deg high
+
+- Seen: the model's phase margin at 30 mA, 0.3 uF was 72.9 deg against the
+  transistors' 65.1 deg at tt.
+- Cause: gm1 has a pole near 3.6 MHz (15 deg at 1 MHz), from the input pair's
+  own nodes.
+- Fix: gm1 drives out1 through a fitted first-order lag (tau1). The model now gives
+  65.9 deg.
+
+## 26. The model's block benches: the loop-closing inductor and the noise plots
+
+- Seen: Cm came out wrong from the driver bench, and the noise analysis in the
+  long deck was skipped or read from the wrong plot.
+- Cause: at 10 Hz a 1 MH inductor that closes the loop at DC carried more current
+  than Cm. ngspice numbers noise plots across the whole run and skips `.noise`
+  unless every vector is saved.
+- Fix: a 1 GH inductor; `save all` before the noise analysis, and its plot found by
+  `setplot previous`.
