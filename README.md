@@ -81,8 +81,11 @@ comes signoff's own table of the run (spec/table.md), copied as signoff wrote it
 with the status and the view of every row, and then the phase margin of both loops
 at tt at every load, output capacitor and ESR (from spec/values.csv), which signoff
 does not print. In that run the driver core is extracted from its layout and the
-other blocks are simulated from their schematics; the model is not built yet.
-Rows that are not met stand in signoff/pending with their reason.
+other blocks are simulated from their schematics; the model row compares the
+Verilog-A model with those transistors. Signoff's status column says "on the
+schematic" for every row of this configuration, including those run on the
+extracted driver. Rows that are not met stand in signoff/pending with their reason.
+The [datasheet](doc/datasheet.md) shows the same table with the main curves.
 
 <!-- results:begin -->
 Sign-off run "CI (.ci/run)" of 2026-12-24 at commit fbe7df1, copied from its spec/table.md by tools/table.py; do not edit it by hand.
