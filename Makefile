@@ -9,7 +9,7 @@ SPEC       := build/signoff/kaudro/spec
 # every configuration in signoff/, less the included limits files
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim venv test pytest layout model rules signoff table readme pending clean crossings datasheet
+.PHONY: all sim venv test pytest layout model rules signoff table readme pending clean crossings datasheet sweeps
 
 # the steps of test run in the order they are listed
 .NOTPARALLEL:
@@ -74,6 +74,11 @@ readme:
 # outside make test; it fails, naming each part, when a waveform or a record is missing
 datasheet: venv
 	$(PYTHON) tools/datasheet.py --run build/signoff/kaudro --records doc/records --name "$(RUN_NAME)"
+
+# the model's long sweeps at every locked corner, outside make test (about ten minutes): the model
+# bench at each corner through signoff sim, then the model's own decks; the records go to doc/records
+sweeps: layout model venv
+	SIGNOFF="$(SIGNOFF)" $(PYTHON) tools/sweeps.py
 
 clean:
 	rm -rf build
