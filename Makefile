@@ -75,7 +75,7 @@ readme:
 datasheet: venv
 	$(PYTHON) tools/datasheet.py --run build/signoff/kaudro --records doc/records --name "$(RUN_NAME)"
 
-# the model's long sweeps at every locked corner, outside make test (about ten minutes): the model
+# the model's long sweeps at every locked corner, outside make test (about six minutes): the model
 # bench at each corner through signoff sim, then the model's own decks; the records go to doc/records
 sweeps: layout model venv
 	SIGNOFF="$(SIGNOFF)" $(PYTHON) tools/sweeps.py

@@ -303,7 +303,7 @@ def run_ngspice(folder, text):
 
 
 def outputs_at_op(output, tags):
-    """{tag: VOUT at the operating point}, each checked to lie within 2% of 1.2 V."""
+    """{tag: VOUT at the operating point} from a deck's 'op tag value' lines."""
     try:
         found = fit.echoed(output, "op")
     except fit.FitError as error:
@@ -466,6 +466,11 @@ def number(value):
     return f"{value:.4g}"
 
 
+def step_number(value):
+    # to 1 uV and 1 ns: below that a step's figures are the integrator's rounding (reltol is 1e-4)
+    return number(round(value, 3) + 0.0)
+
+
 def git_commit():
     done = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
     if done.returncode != 0:
@@ -515,15 +520,15 @@ def write_records(folder, results, commit, changed, corners):
     paths = [write_record(folder, "psrr", psrr, rows, failed("model bench", "psrr"))]
 
     step = header(commit, changed, corners, "a 0 to 30 mA load step over output capacitor and ESR")
-    step += ["# the step runs on the card fitted at 30 mA and the corner's vdd (kaudro_<vdd>v_30ma), VIN = vdd:",
-             "# the loop recovers and settles at 30 mA, and the card's own stage-3 gain is that of 30 mA",
+    step += ["# the step runs on the card fitted at 30 mA and the corner's vdd (kaudro_<vdd>v_30ma), with VIN = vdd,",
+             "# because a card holds the stage gains of its own load and the step recovers and settles at 30 mA",
              "# the load is a resistor of 1.2 V / 30 mA switched in over 1 us and held 300 us, with no release:",
              "# the model lacks the discharge switch that acts after a release",
              "# droop below the mean of the 20 us before the step; overshoot above the mean of the last 20 us;",
              "# settling from the step's start until VOUT stays within 2% of 1.2 V (0 if it never leaves that band)",
              f"# a figure that a failed row could not give holds {UNMEASURED}", *restarted("load step")]
-    rows = [",".join([row["corner"], number(row["cout_f"]), number(row["esr_ohm"]), number(row["droop_mv"]),
-                      number(row["overshoot_mv"]), number(row["settle_us"]), row["status"]])
+    rows = [",".join([row["corner"], number(row["cout_f"]), number(row["esr_ohm"]), step_number(row["droop_mv"]),
+                      step_number(row["overshoot_mv"]), step_number(row["settle_us"]), row["status"]])
             for result in results for row in result.loadstep]
     paths.append(write_record(folder, "loadstep", step, rows, []))
 

@@ -207,6 +207,15 @@ phase_margin at tt, each loop (deg):
   in doc/records (tools/datasheet.py). It is not part of `make test`. A plot whose
   waveform or record is missing stays out with its reason in the datasheet, and
   the command fails naming it.
+- `make sweeps`: sweeps the model at every locked corner and writes its records to
+  doc/records (tools/sweeps.py, outside `make test`, about six minutes with two
+  ngspice runs at a time). At each corner it runs the model bench through `signoff
+  sim` for that corner's cards, then the model alone in its own decks: PSRR from
+  10 Hz to 10 MHz over every card's load, VIN (1.6 V, the corner's vdd, 3.6 V) and
+  output capacitor (psrr_model.csv), a 0 to 30 mA load step over output capacitor
+  and ESR (loadstep_model.csv), and the output noise at 30 mA, 1 uF
+  (noise_model.csv). A point that fails stays in its record as a failed row or a
+  `# failed:` line, and the command then exits non-zero.
 - `make crossings`: runs each block's short benches at the crossings of the
   specification's ranges (outside CI, about ten minutes) and writes the record
   doc/crossings.md, which names its commit and what failed.
@@ -246,10 +255,12 @@ phase_margin at tt, each loop (deg):
 - tools/table.py: the README's results block from a run's spec folder.
   tools/datasheet.py: doc/datasheet.md and its plots.
   tools/crossings.py and crossings.toml: the crossings run.
+  tools/sweeps.py: the model's sweeps and their records in doc/records.
 - tests/: the pytest suite. tests/cases/ holds the inputs it uses (stand-ins with
   known answers, sample data), tests/faults/ the planted faults that signoff
   applies to a copy of the project.
 - doc/: the design notes (design-notes.md: each design failure met, with its
   cause and fix) and the design review (design_review.rst: every failing case of
   the reviews of the plan and of the first cut, with its fix and the run or test
-  that answers it).
+  that answers it). doc/records/ holds the model's sweep records, which
+  `make sweeps` writes, each naming the commit it was made at.
