@@ -55,6 +55,17 @@ class FitError(Exception):
 
 # ---- reading ngspice's tables ------------------------------------------------------
 
+def numbers(words, where):
+    """Finite floats of a table's words, or FitError naming where they stood."""
+    try:
+        values = [float(word) for word in words]
+    except ValueError:
+        raise FitError(f"{where}: not a number: {' '.join(words)[:60]!r}") from None
+    if not all(math.isfinite(value) for value in values):
+        raise FitError(f"{where}: not a finite number")
+    return values
+
+
 def read_table(path, vectors, complex_values=True):
     """(scale, [vector, ...]) of an ngspice wrdata file with two or more rows."""
     path = Path(path)
@@ -68,13 +79,7 @@ def read_table(path, vectors, complex_values=True):
             continue
         if len(words) != per_vector * vectors:
             raise FitError(f"{path.name} line {number}: {len(words)} fields, expected {per_vector * vectors}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise FitError(f"{path.name} line {number}: not a number: {line.strip()[:60]!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise FitError(f"{path.name} line {number}: not a finite number")
-        rows.append(values)
+        rows.append(numbers(words, f"{path.name} line {number}"))
     if len(rows) < 2:
         raise FitError(f"{path.name}: {len(rows)} data lines, expected a sweep")
     data = np.array(rows)
@@ -94,12 +99,7 @@ def read_point(path, vectors):
     words = path.read_text(errors="replace").split()
     if len(words) != 3 * vectors:
         raise FitError(f"{path.name}: {len(words)} fields, expected {3 * vectors}")
-    try:
-        values = [float(word) for word in words]
-    except ValueError:
-        raise FitError(f"{path.name}: not a number") from None
-    if not all(math.isfinite(value) for value in values):
-        raise FitError(f"{path.name}: not a finite number")
+    values = numbers(words, path.name)
     return [values[3 * k + 1] + 1j * values[3 * k + 2] for k in range(vectors)]
 
 

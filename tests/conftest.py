@@ -1,6 +1,7 @@
 """Fixtures shared by the tests of Kaudro's measurement and table scripts."""
 
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -25,3 +26,19 @@ def run_script():
                               capture_output=True, text=True, timeout=120)
 
     return run
+
+
+def require(*tools):
+    """A test that needs a missing tool fails: it is never skipped."""
+    missing = [tool for tool in tools if not shutil.which(tool)]
+    if missing:
+        pytest.fail(f"{', '.join(missing)} not on PATH")
+
+
+@pytest.fixture(scope="module")
+def osdi(tmp_path_factory):
+    """The model compiled afresh by OpenVAF."""
+    require("openvaf", "ngspice")
+    path = tmp_path_factory.mktemp("model") / "kaudro.osdi"
+    subprocess.run(["openvaf", str(ROOT / "model" / "kaudro.va"), "-o", str(path)], check=True, capture_output=True)
+    return path

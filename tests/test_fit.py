@@ -1,14 +1,12 @@
 """Known-answer tests of model/fit.py's measurements and fits, and of the compiled model against its equations."""
 
 import math
-import shutil
-import subprocess
 import sys
 
 import numpy as np
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, require
 
 sys.path.insert(0, str(ROOT / "model"))
 import fit  # noqa: E402
@@ -201,8 +199,7 @@ def test_the_bench_fails_outside_signoff(run_script):
 
 @pytest.mark.parametrize("netlist", ["x1 a b missing_cell", "r1 a 0 1k"])
 def test_a_failed_ngspice_run_raises(tmp_path, netlist):
-    if not shutil.which("ngspice"):
-        pytest.skip("ngspice is not on PATH")
+    require("ngspice")
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     with pytest.raises(fit.FitError):
         fit.run_ngspice(tmp_path, "broken", f"* broken\n{netlist}\n.control\nop\nwrdata out.txt v(nowhere)\n.endc\n.end\n")
@@ -217,15 +214,6 @@ def cards():
             words = line.split()
             found[words[1]] = {key: float(value) for key, value in (word.split("=") for word in words[3:])}
     return found
-
-
-@pytest.fixture(scope="module")
-def osdi(tmp_path_factory):
-    if not shutil.which("openvaf") or not shutil.which("ngspice"):
-        pytest.skip("openvaf or ngspice is not on PATH")
-    path = tmp_path_factory.mktemp("model") / "kaudro.osdi"
-    subprocess.run(["openvaf", str(ROOT / "model" / "kaudro.va"), "-o", str(path)], check=True, capture_output=True)
-    return path
 
 
 def test_the_compiled_model_follows_its_equations(osdi, tmp_path, monkeypatch):

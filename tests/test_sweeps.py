@@ -1,14 +1,11 @@
 """Known-answer tests of tools/sweeps.py: the load step's figures, its readers and its records."""
 
 import importlib.util
-import shutil
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, require
 
 spec = importlib.util.spec_from_file_location("sweeps", ROOT / "tools" / "sweeps.py")
 sweeps = importlib.util.module_from_spec(spec)
@@ -255,15 +252,6 @@ def test_records_say_what_failed_and_what_was_restarted(tmp_path):
 
 # the decks on the compiled model
 
-@pytest.fixture(scope="module")
-def osdi(tmp_path_factory):
-    if not shutil.which("openvaf") or not shutil.which("ngspice"):
-        pytest.skip("openvaf or ngspice is not on PATH")
-    path = tmp_path_factory.mktemp("model") / "kaudro.osdi"
-    subprocess.run(["openvaf", str(ROOT / "model" / "kaudro.va"), "-o", str(path)], check=True, capture_output=True)
-    return path
-
-
 def test_a_step_on_the_model(osdi, tmp_path, monkeypatch):
     """The 30 mA card at tt, 3.3 V, 1 uF: the transistors' bench gives about 24 mV."""
     monkeypatch.setattr(sweeps.fit, "OSDI", osdi)
@@ -283,8 +271,7 @@ def test_a_step_on_the_model(osdi, tmp_path, monkeypatch):
 
 
 def test_a_failed_deck_raises(tmp_path):
-    if not shutil.which("ngspice"):
-        pytest.skip("ngspice is not on PATH")
+    require("ngspice")
     with pytest.raises(sweeps.SweepError, match="ngspice failed"):
         sweeps.run_ngspice(tmp_path, "* broken\nx1 a b missing_cell\n.control\nop\n.endc\n.end\n")
 
