@@ -270,3 +270,21 @@ def test_gain_and_phase_of_a_two_pole_loop():
     gain, phase = datasheet.gain_phase(1e4 / (1 + 1j * freq / 1e3) / (1 + 1j * freq / 1e6))
     assert gain[-1] == pytest.approx(20 * math.log10(1e4 / math.sqrt(1e6 + 1) / math.sqrt(2)), abs=1e-9)
     assert phase[-1] == pytest.approx(-math.degrees(math.atan(1000)) - 45, abs=1e-9)
+
+
+def test_open_items_are_read_with_their_reasons(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("# comment\nkaudro:spec:row_a  1.34 V against 1.32 V\n\ncrossings  inrush 188 mA\n")
+    assert datasheet.open_items(path) == [("kaudro:spec:row_a", "1.34 V against 1.32 V"), ("crossings", "inrush 188 mA")]
+
+
+def test_an_open_item_without_a_reason_fails(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("kaudro:spec:row_a\n")
+    with pytest.raises(datasheet.DatasheetError, match="no reason"):
+        datasheet.open_items(path)
+
+
+def test_a_missing_list_of_open_items_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.open_items(tmp_path / "pending")

@@ -548,7 +548,25 @@ def block_words(blocks):
     return "the " + " and ".join(words)
 
 
-def document(run, parts):
+def open_items(path=ROOT / "signoff" / "pending"):
+    """The rows of the list of open items, as (key, reason)."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error.strerror or error}") from None
+    items = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        key, _, reason = line.partition(" ")
+        if not reason.strip():
+            raise DatasheetError(f"{path} line {number}: {key} has no reason")
+        items.append((key, reason.strip()))
+    return items
+
+
+def document(run, parts, items=None):
+    items = open_items() if items is None else items
     sections = [
         "<!-- written by tools/datasheet.py (make datasheet); do not edit by hand -->",
         "# Kaudro datasheet",
@@ -565,6 +583,10 @@ def document(run, parts):
         f"signoff simulated {block_words(run.blocks)}. The table is signoff's own (spec/table.md), copied as "
         "it was written, with the status and the view of every row as signoff gives them.",
         run.table.strip(),
+        "## Open items",
+        "What is not met yet, or not built yet, as the project's list of open items (signoff/pending) "
+        "gives it when this datasheet was written:",
+        "\n".join(f"- {key}: {reason}" for key, reason in items),
         "## Plots",
         "Each caption names the run or the sweep record behind its plot and its view: the model, the "
         "schematic, or the driver extracted from its layout with the other blocks from schematic.",

@@ -338,6 +338,9 @@ is the deck in benches/ that gave the figure, at the corner given.
   a whole start-up. All 30 samples at ss_cold give figures: A2 at 30 mA 2.31 at
   worst, phase margin 54.6 deg at no load with 2.7 uF and 70.4 deg at 30 mA with
   0.3 uF (signoff sim, driver extracted).
+- Left: signoff still notes that some stability and opt runs took their operating
+  point from the fallback. Such a run prints its figures only when the output sits
+  within 2% of 1.2 V, and the fallback is now a whole start-up.
 
 ## 23. The model's supply paths: a plain conductance and capacitance missed by 3.8 dB
 
