@@ -88,7 +88,7 @@ extracted driver. Rows that are not met stand in signoff/pending with their reas
 The [datasheet](doc/datasheet.md) shows the same table with the main curves.
 
 <!-- results:begin -->
-Sign-off run "CI (.ci/run)" of 2026-12-24 at commit fbe7df1, copied from its spec/table.md by tools/table.py; do not edit it by hand.
+Sign-off run "CI (.ci/run)" of 2026-12-24 at commit 533a115, copied from its spec/table.md by tools/table.py; do not edit it by hand.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -104,7 +104,7 @@ Sign-off run "CI (.ci/run)" of 2026-12-24 at commit fbe7df1, copied from its spe
 | time from the start of a 10 us supply ramp until the output stays within 2% of 1.2 V | at most 100 | 98.326 | us | ss_hot cout=0.3u iload=30m vdd=1.6 | 62.009 | 98.326 | met on the schematic |
 | highest output during and after a 10 us supply ramp | at most 1.32 | 1.2006 | V | ss_cold cout=2.7u iload=0 vdd=1.6 | 1.1992 | 1.2006 | met on the schematic |
 | the self-biased current reference starts: its current 20 us after a supply ramp ends, over its current in an operating point forced into the started state at the same corner | at least 0.9, at most 1.1 | 0.99986 |  | ss_cold tramp=10u | 0.99986 | 1 | met on the schematic |
-| the Verilog-A model's 20 kHz PSRR against the transistors' at the same corner, with parameters from that corner's block benches | at most 3 |  | dB |  |  |  | not measured |
+| the Verilog-A model's 20 kHz PSRR against the transistors' at the same corner, with parameters from that corner's block benches | at most 3 | 0.4345 | dB | ss_cold | 0.1427 | 0.4345 | met on the schematic |
 | supply rejection at 1 MHz, 30 mA, 1 uF; on the extracted driver once it is drawn | at least 30 | 31.859 | dB | ss_hot vdd=1.6 | 31.859 | 40.387 | met on the schematic (stretch) |
 | largest output excursion for a 0 to 30 mA load step with 1 us edges, 1 uF | at most 40 | 32.559 | mV | ss_cold | 22.251 | 32.559 | met on the schematic (stretch) |
 | settling within 2% of 1.2 V within 100 us of the end of a 1 ms supply ramp | at most 1100 | 884.62 | us | ss_cold iload=30m tramp=1m vdd=1.6 | 351.27 | 884.62 | met on the schematic |
@@ -116,9 +116,9 @@ Sign-off run "CI (.ci/run)" of 2026-12-24 at commit fbe7df1, copied from its spe
 | highest output through VIN steps 1.6 -> 3.6 -> 1.6 V with 1 us edges and their recovery | at most 1.26 | 1.2157 | V | ss_hot cout=0.3u iload=30m | 1.2016 | 1.2157 | met on the schematic |
 | droop of a 0 -> 30 mA step 200 us after a 30 -> 0 mA release (1 us edges) | at most 60 | 35.224 | mV | ss_cold cout=0.3u | 20.323 | 35.224 | met on the schematic |
 | highest output when VIN returns from 1.22 V (deep dropout at 30 mA) to 1.8 V in 1 us | at most 1.32 | 1.3435 | V | ff_hot | 1.1999 | 1.3435 | missed on the schematic |
-| stage 2's gain gm3 / gm(MN4) at 30 mA over the mismatch run: MN3 must keep enough of the fixed source | at least 2 |  |  |  |  |  | not measured |
-| phase margin of both loops at no load, 2.7 uF over the mismatch run (stage 3's mirror ratio spreads) | at least 45 |  | deg |  |  |  | not measured |
-| phase margin of both loops at 30 mA, 0.3 uF over the mismatch run | at least 45 |  | deg |  |  |  | not measured |
+| stage 2's gain gm3 / gm(MN4) at 30 mA over the mismatch run: MN3 must keep enough of the fixed source | at least 2 | 2.3079 |  | ss_cold sample 23 | 2.3079 | 6.0719 | met on the schematic |
+| phase margin of both loops at no load, 2.7 uF over the mismatch run (stage 3's mirror ratio spreads) | at least 45 | 47.726 | deg | ff_hot cout=2.7u esr=0 iload=0 sample 23 | 47.726 | 86.433 | met on the schematic |
+| phase margin of both loops at 30 mA, 0.3 uF over the mismatch run | at least 45 | 55.016 | deg | ss_hot cout=0.3u esr=0 iload=30m sample 29 | 55.016 | 89.56 | met on the schematic |
 | largest \|VGS\| of any device during start-up (rated 3.3 V) | at most 3.3 | 2.9585 | V | ff_hot vdd=3.6 | 2.6324 | 2.9585 | met on the schematic |
 | largest \|VDS\| of any device during start-up (kept at 3.6 V, below the 5.3 V breakdown) | at most 3.6 | 3.5999 | V | ss_cold vdd=3.6 | 3.5871 | 3.5999 | met on the schematic |
 | largest \|VGS\| of any device over the dropout sweep | at most 3.3 | 2.9685 | V | ff_hot | 2.0008 | 2.9685 | met on the schematic |
@@ -198,7 +198,7 @@ phase_margin at tt, each loop (deg):
   layout (`make layout`), runs `signoff run` on every configuration in signoff/
   (the benches at every corner, with the mismatch runs), writes the table of
   results to build/results.md and prints signoff/pending. The pytest suite comes
-  first because it takes seconds and catches a broken bench or script before
+  first because it takes about a minute and catches a broken bench or script before
   the many minutes of sign-off.
 - `make model`: OpenVAF compiles model/kaudro.va into build/model/kaudro.osdi, which
   the model bench loads; `make signoff` builds it first.
@@ -223,7 +223,7 @@ phase_margin at tt, each loop (deg):
   specification's ranges (outside CI, about ten minutes) and writes the record
   doc/crossings.md, which names its commit and what failed.
 - `bash .ci/run`: what CI runs. It installs make and python3-venv if they are
-  missing, checks for ngspice, signoff and the kit, then runs `make test`.
+  missing, checks for ngspice, OpenVAF, signoff and the kit, then runs `make test`.
 
 ## Required tools
 
