@@ -21,7 +21,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402  (after the backend)
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from table import TableError, read_spec_table, read_values  # noqa: E402
+from table import TableError, finite, read_spec_table, read_values  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "kaudro.limits.toml"
@@ -133,13 +133,7 @@ def read_record(folder, name):
                     raise DatasheetError(f"{where}: {column} is empty")
                 row[column] = word
                 continue
-            try:
-                value = float(word)
-            except ValueError:
-                raise DatasheetError(f"{where}: {column} {word!r} is not a number") from None
-            if not math.isfinite(value):
-                raise DatasheetError(f"{where}: {column} is {word}")
-            row[column] = value
+            row[column] = finite(word, f"{where}: {column}", DatasheetError)
         rows.append(row)
     if not rows:
         raise DatasheetError(f"{path}: no rows under the header")
@@ -321,6 +315,14 @@ def save(figure, path):
     plt.close(figure)
 
 
+def save_spectrum(figure, axes, ylabel, path):
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel(ylabel)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=6, ncol=2)
+    save(figure, path)
+
+
 def close(a, b):
     return math.isclose(a, b, rel_tol=1e-6)
 
@@ -362,11 +364,7 @@ def psrr_plot(run, records, path):
     for key, points in sorted(sweeps.items()):
         points.sort()
         axes.semilogx(*zip(*points), "--", color=colour[key], label=f"model {key[0]} vdd={key[1]}")
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("PSRR (dB)")
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=6, ncol=2)
-    save(figure, path)
+    save_spectrum(figure, axes, "PSRR (dB)", path)
     return ("PSRR from VIN to VOUT at 30 mA, 1 uF. Solid: transistors, "
             f"{run_words(run, one_view(runs))}. Dashed: {record_words(record)}.")
 
@@ -386,11 +384,7 @@ def noise_plot(run, records, path):
         axes.semilogx(*zip(*curve), "--", color=colour[corner], label=f"model {corner}")
     for where, value in points:
         axes.semilogx([NOISE_FREQ], [value], "o", color=colour[where.split()[0]], label=f"transistors {where}")
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("output noise (nV/rtHz)")
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=6, ncol=2)
-    save(figure, path)
+    save_spectrum(figure, axes, "output noise (nV/rtHz)", path)
     return ("Output noise density at 30 mA, 1 uF, with a noiseless reference. Dashed: "
             f"{record_words(record)}. Points: the transistors at 10 kHz, {run_words(run, one_view(runs))}.")
 

@@ -54,6 +54,17 @@ def read_spec_table(path):
     return text.strip() + "\n"
 
 
+def finite(text, what, error=TableError):
+    """text as a finite float, or error saying what held it."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise error(f"{what} {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise error(f"{what} is {text}")
+    return value
+
+
 def read_values(path):
     """[(row, where, value, unit)] from signoff's values.csv."""
     path = Path(path)
@@ -72,12 +83,7 @@ def read_values(path):
         if len(words) != len(HEADER):
             raise TableError(f"{where}: {len(words)} columns, expected {len(HEADER)}")
         row, at, text, unit, netlist = (word.strip() for word in words)
-        try:
-            value = float(text)
-        except ValueError:
-            raise TableError(f"{where}: the value {text!r} is not a number") from None
-        if not math.isfinite(value):
-            raise TableError(f"{where}: the value of {row} is {text}")
+        value = finite(text, f"{where}: the value of {row}")
         if not row or not at or not netlist:
             raise TableError(f"{where}: the row, where and netlist columns must not be empty")
         found.append((row, at, value, unit))
