@@ -11,7 +11,7 @@ rref vr vref 1k
 xbias vin 0 pb vcas ss hold bias
 xdrv vin 0 vref fb ss gate vout pb vcas hold off driver
 xpass vin gate vout pass
-xdiv vout fb 0 off divider
+xdiv vout fb pgfb pgr 0 off divider
 cout vout nesr {cout}
 resr nesr 0 {esr+1u}
 .if (iload > 0)

@@ -1,12 +1,38 @@
-* Kaudro feedback divider, 1/3, with its compensation capacitors and the release discharge
-.subckt divider vout fb gnd off
-* RF1 (four units) over RF2 (two units)
-xr1a vout n1 gnd rppd w=2u l=38u
-xr1b n1 n2 gnd rppd w=2u l=38u
-xr1c n2 n3 gnd rppd w=2u l=38u
-xr1d n3 fb gnd rppd w=2u l=38u
-xr2a fb n4 gnd rppd w=2u l=38u
-xr2b n4 gnd gnd rppd w=2u l=38u
+* Kaudro feedback divider, 1/3, with the power-good taps, compensation capacitors and the release discharge
+.subckt divider vout fb pgfb pgr gnd off
+* RF1 (18 units) over RF2 (9 units), 27 equal units of 2u/8.24u
+xr27 vout n26 gnd rppd w=2u l=8.24u
+xr26 n26 n25 gnd rppd w=2u l=8.24u
+xr25 n25 n24 gnd rppd w=2u l=8.24u
+xr24 n24 n23 gnd rppd w=2u l=8.24u
+xr23 n23 n22 gnd rppd w=2u l=8.24u
+xr22 n22 n21 gnd rppd w=2u l=8.24u
+xr21 n21 n20 gnd rppd w=2u l=8.24u
+xr20 n20 n19 gnd rppd w=2u l=8.24u
+xr19 n19 n18 gnd rppd w=2u l=8.24u
+xr18 n18 n17 gnd rppd w=2u l=8.24u
+xr17 n17 n16 gnd rppd w=2u l=8.24u
+xr16 n16 n15 gnd rppd w=2u l=8.24u
+xr15 n15 n14 gnd rppd w=2u l=8.24u
+xr14 n14 n13 gnd rppd w=2u l=8.24u
+xr13 n13 n12 gnd rppd w=2u l=8.24u
+xr12 n12 n11 gnd rppd w=2u l=8.24u
+xr11 n11 pgfb gnd rppd w=2u l=8.24u
+* the tenth unit as five fifths (five times as wide), pgr at four fifths above fb
+xr10e pgfb pgr gnd rppd w=10u l=8.2u
+xr10d pgr n10c gnd rppd w=10u l=8.2u
+xr10c n10c n10b gnd rppd w=10u l=8.2u
+xr10b n10b n10a gnd rppd w=10u l=8.2u
+xr10a n10a fb gnd rppd w=10u l=8.2u
+xr9 fb n8 gnd rppd w=2u l=8.24u
+xr8 n8 n7 gnd rppd w=2u l=8.24u
+xr7 n7 n6 gnd rppd w=2u l=8.24u
+xr6 n6 n5 gnd rppd w=2u l=8.24u
+xr5 n5 n4 gnd rppd w=2u l=8.24u
+xr4 n4 n3 gnd rppd w=2u l=8.24u
+xr3 n3 n2 gnd rppd w=2u l=8.24u
+xr2 n2 n1 gnd rppd w=2u l=8.24u
+xr1 n1 gnd gnd rppd w=2u l=8.24u
 
 * C2 over RF1, C3 over RF2, C2 RF1 = C3 RF2
 xc2 vout fb cap_cmim w=20u l=40u

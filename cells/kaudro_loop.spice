@@ -3,5 +3,5 @@
 xbias vin gnd pb vcas ss hold bias
 xdrv vin gnd vref fb_amp ss gate cmb pb vcas hold off driver
 xpass vin gate vout pass
-xdiv vout fb_div gnd off divider
+xdiv vout fb_div pgfb pgr gnd off divider
 .ends kaudro_loop

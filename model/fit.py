@@ -403,7 +403,7 @@ rref vr vref 1k noisy=0
 xbias vin 0 pb vcas ss hold bias
 xdrv vin 0 vref fb ss gate cmb pb vcas hold off driver
 xpass vin gate vout pass
-xdiv vout fb_div 0 off divider
+xdiv vout fb_div pgfb pgr 0 off divider
 
 * outer loop: closed at DC by lfb, driven for AC by vfb through cfb
 lfb fb_div fb 1e9
@@ -467,12 +467,12 @@ def divider_deck(environ):
     body = [includes(environ), """
 * tap free
 vo1 vout1 0 dc 1.2
-xd1 vout1 fb1 0 0 divider
+xd1 vout1 fb1 pgfb1 pgr1 0 0 divider
 
 * tap held at VREF, each end driven in turn
 vo2 vout2 0 dc 1.2 ac 0
 vf2 fb2 0 dc 0.4 ac 0
-xd2 vout2 fb2 0 0 divider
+xd2 vout2 fb2 pgfb2 pgr2 0 0 divider
 """]
     control = ["save v(fb1) i(vo1) i(vo2) i(vf2)", "op", "let ratio = v(fb1)/1.2", "let current = -i(vo1)",
                'echo "divider dc $&ratio $&current"',

@@ -16,7 +16,7 @@ rss iss gnd 1meg
 ebuf nb 0 gate 0 1
 rbuf nb vout 0.01
 .ends pass
-.subckt divider vout fb gnd off
+.subckt divider vout fb pgfb pgr gnd off
 rtop vout fb 800k
 rbot fb gnd 400k
 .ends divider
