@@ -12,7 +12,8 @@ vsup vs 0 pwl(0 0 10u 1.6 150u 1.6 650u 3.6 1150u 1.6 1300u 1.6 1800u 3.6 2300u 
 rsup vs vin 0.1
 vref vr 0 0.4
 rref vr vref 1k
-xdut vin vout vref 0 kaudro
+xdut vin vout vref 0 dvdd pgok kaudro
+vdvdd dvdd 0 {dvdd}
 cout vout nesr {cout}
 resr nesr 0 {esr+1u}
 

@@ -20,7 +20,8 @@ vsup vs 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 rsup vs vin 0.1
 vref vr 0 0.4
 rref vr vref 1k
-xdut vin vout vref 0 kaudro
+xdut vin vout vref 0 dvdd pgok kaudro
+vdvdd dvdd 0 {dvdd}
 cout vout nesr {cout}
 resr nesr 0 {max(esr,1u)}
 .if (iload > 0)

@@ -8,7 +8,8 @@ vsup vs 0 pwl(0 0 {tramp} 2.2 150u 2.2 {tdeep} 1.22 {texit} 1.22 {texit+1u} 1.8)
 rsup vs vin 0.1
 vref vr 0 0.4
 rref vr vref 1k
-xdut vin vout vref 0 kaudro
+xdut vin vout vref 0 dvdd pgok kaudro
+vdvdd dvdd 0 {dvdd}
 cout vout nesr {cout}
 resr nesr 0 {esr+1u}
 bload vout 0 i = {iload}*min(1, max(v(vout), 0)/0.1)

@@ -17,7 +17,8 @@ vsup vs 0 pwl(0 0 10u {vdd} 100u {vdd} 150u 2.2 250u 2.2 2250u 1.0)
 rsup vs vin 0.1
 vref vr 0 0.4
 rref vr vref 1k
-xdut vin vout vref 0 kaudro
+xdut vin vout vref 0 dvdd pgok kaudro
+vdvdd dvdd 0 {dvdd}
 cout vout 0 {cout}
 bload vout 0 i = {iload}*min(1, max(v(vout), 0)/0.1)
 .control

@@ -8,7 +8,8 @@ vsup vs 0 pwl(0 0 {tramp} 1.6 {tup} 1.6 {tup+1u} 3.6 {tdown} 3.6 {tdown+1u} 1.6)
 rsup vs vin 0.1
 vref vr 0 0.4
 rref vr vref 1k
-xdut vin vout vref 0 kaudro
+xdut vin vout vref 0 dvdd pgok kaudro
+vdvdd dvdd 0 {dvdd}
 cout vout nesr {cout}
 resr nesr 0 {esr+1u}
 .if (iload > 0)

@@ -8,7 +8,8 @@ vsup vs 0 pwl(0 0 {tramp} {vdd})
 rsup vs vin 0.1
 vref vr 0 0.4
 rref vr vref 1k
-xdut vin vout vref 0 kaudro
+xdut vin vout vref 0 dvdd pgok kaudro
+vdvdd dvdd 0 {dvdd}
 cout vout nesr {cout}
 resr nesr 0 {esr+1u}
 * share of the load resistor switched in, 1 us edges

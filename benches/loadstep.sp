@@ -12,7 +12,8 @@ vsup vs 0 pwl(0 0 {tramp} {vdd})
 rsup vs vin 0.1
 vref vr 0 0.4
 rref vr vref 1k
-xdut vin vout vref 0 kaudro
+xdut vin vout vref 0 dvdd pgok kaudro
+vdvdd dvdd 0 {dvdd}
 cout vout nesr {cout}
 resr nesr 0 {esr+1u}
 * switch-in share of the load resistor: 0 -> 1 over 1 us at tstep, back at trel

@@ -8,7 +8,8 @@ vsup vs 0 dc {vdd} ac 1
 rsup vs vin 0.1
 vref vr 0 0.4
 rref vr vref 1k noisy=0
-xdut vin vout vref 0 kaudro
+xdut vin vout vref 0 dvdd pgok kaudro
+vdvdd dvdd 0 {dvdd}
 cout vout nesr {cout}
 resr nesr 0 {esr+1u}
 * the load: iload drawn only once the rail is up, as a real load; an ideal sink

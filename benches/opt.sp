@@ -8,7 +8,8 @@ vsup vs 0 dc {vdd}
 rsup vs vin 0.1
 vref vr 0 dc 0.4 ac 1
 rref vr vref 1k
-xdut vin vout vref 0 kaudro
+xdut vin vout vref 0 dvdd pgok kaudro
+vdvdd dvdd 0 {dvdd}
 cout vout 0 {cout}
 * the load: iload drawn only once the rail is up, as a real load; an ideal sink
 * drags an unpowered output negative and leaves Newton no path to regulation

@@ -8,20 +8,36 @@ vsup vs 0 pwl(0 0 {tramp} {vdd})
 rsup vs vin 0.1
 vref vr 0 0.4
 rref vr vref 1k
-xdut vin vout vref 0 kaudro
+xdut vin vout vref 0 dvdd pgok kaudro
+vdvdd dvdd 0 {dvdd}
 cout vout nesr {cout}
 resr nesr 0 {esr+1u}
 .if (iload > 0)
 rload vout 0 {1.2/iload}
 .endif
 
+* power-good logic: pgood.sv in Icarus, bridged at dvdd; 1 MHz clock through 100 Ohm,
+* reset released 5 us after dvdd
+vclk nclk 0 pulse(0 {dvdd} 0.5u 1n 1n 0.499u 1u)
+rclk nclk clk 100
+vrst rst_n 0 pwl(0 0 5u 0 5.001u {dvdd})
+.model pgin adc_bridge in_low={dvdd/2} in_high={dvdd/2}
+.model pgout dac_bridge out_low=0 out_high={dvdd}
+.model pgood d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/pgood.vvp"]
+apgin [clk rst_n pgok] [clk_d rst_n_d pgok_d] pgin
+apgood [clk_d rst_n_d pgok_d] [pg_d] pgood
+apgout [pg_d] [pg] pgout
 .control
-save v(vout)
+save v(vout) v(pg) v(dvdd)
 tran 100n 300u 0 200n
 meas tran vout_v avg v(vout) from=200u to=300u
 meas tran vmax max v(vout) from=200u to=300u
 meas tran vmin min v(vout) from=200u to=300u
 let ripple_mv = (vmax - vmin)*1000
 echo "ripple_mv = $&ripple_mv"
+* the flag at the end, as a logic level
+let last = length(v(pg)) - 1
+let pg_end = v(pg)[last] gt v(dvdd)[last]/2
+echo "pg_end = $&pg_end"
 .endc
 .end

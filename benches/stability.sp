@@ -8,7 +8,8 @@ vsup vs 0 dc {vdd}
 rsup vs vin 0.1
 vref vr 0 0.4
 rref vr vref 1k
-xdut vin vout vref 0 fb_div fb_amp cmb kaudro_loop
+xdut vin vout vref 0 dvdd pgok fb_div fb_amp cmb kaudro_loop
+vdvdd dvdd 0 {dvdd}
 
 * breaks: outer loop at fb_div/fb_amp, Miller loop at vout/cmb
 vpo fb_amp fb_div dc 0 ac 0

@@ -11,22 +11,33 @@ vsup vs 0 pwl(0 0 {tramp} {vdd})
 rsup vs vin 0.1
 vref vr 0 0.4
 rref vr vref 1k
-xdut vin vout vref 0 kaudro
+xdut vin vout vref 0 dvdd pgok kaudro
+vdvdd dvdd 0 {dvdd}
 cout vout nesr {cout}
 resr nesr 0 {esr+1u}
 .if (iload > 0)
 rload vout 0 {1.2/iload}
 .endif
-* the ramp time as a node voltage, to size the run from the control block
-vtr ntr 0 {tramp}
-rtr ntr 0 1meg
+* the run's length and largest step for the control block
+.csparam tstop = {tramp + 400u}
+.csparam tmax = {200n + tramp/2000}
+
+* power-good logic: pgood.sv in Icarus, bridged at dvdd; 1 MHz clock through 100 Ohm,
+* reset released 5 us after dvdd
+vclk nclk 0 pulse(0 {dvdd} 0.5u 1n 1n 0.499u 1u)
+rclk nclk clk 100
+vrst rst_n 0 pwl(0 0 5u 0 5.001u {dvdd})
+.model pgin adc_bridge in_low={dvdd/2} in_high={dvdd/2}
+.model pgout dac_bridge out_low=0 out_high={dvdd}
+.model pgood d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/pgood.vvp"]
+apgin [clk rst_n pgok] [clk_d rst_n_d pgok_d] pgin
+apgood [clk_d rst_n_d pgok_d] [pg_d] pgood
+apgout [pg_d] [pg] pgout
 .control
 * every node is saved: the safe-operating-area script reads them all
 save all
-* run 400 us past the end of the ramp
-op
-let tstop = v(ntr) + 400e-6
-let tmax = 200e-9 + v(ntr)/2000
+* run 400 us past the end of the ramp; one analysis only, because the logic's
+* Icarus simulation cannot be restarted once an operating point has run it
 tran 50n $&tstop 0 $&tmax
 let bad = abs(v(vout) - 1.2) gt 0.024
 let t_settle_us = vecmax(time*bad)*1e6
@@ -37,6 +48,20 @@ echo "t_settle_us = $&t_settle_us"
 echo "vout_peak_v = $&vout_peak_v"
 echo "vout_end_v = $&vout_end_v"
 echo "iin_peak_ma = $&iin_peak_ma"
+
+* the flag: its first rise from the ramp's start, how long VOUT had been above the top of
+* the rising window (1.116 V) by then, and the lowest VOUT while it is high
+let half = v(dvdd)[0]/2
+let pg_high = v(pg) gt half
+if vecmax(pg_high) > 0
+  let pg_rise_us = vecmin(time + 1*(1 - pg_high))*1e6
+  let low_before = (v(vout) lt 1.116)*(time lt pg_rise_us*1e-6)
+  let pg_delay_us = pg_rise_us - vecmax(time*low_before)*1e6
+  let vout_pg_min_v = vecmin(v(vout) + 10*(1 - pg_high))
+  echo "pg_rise_us = $&pg_rise_us"
+  echo "pg_delay_us = $&pg_delay_us"
+  echo "vout_pg_min_v = $&vout_pg_min_v"
+end
 set filetype=ascii
 write soa.raw
 * the waveforms for the datasheet, after soa.raw so that it keeps only the circuit's vectors

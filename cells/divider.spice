@@ -18,12 +18,16 @@ xr14 n14 n13 gnd rppd w=2u l=8.24u
 xr13 n13 n12 gnd rppd w=2u l=8.24u
 xr12 n12 n11 gnd rppd w=2u l=8.24u
 xr11 n11 pgfb gnd rppd w=2u l=8.24u
-* the tenth unit as five fifths (five times as wide), pgr at four fifths above fb
-xr10e pgfb pgr gnd rppd w=10u l=8.2u
-xr10d pgr n10c gnd rppd w=10u l=8.2u
-xr10c n10c n10b gnd rppd w=10u l=8.2u
-xr10b n10b n10a gnd rppd w=10u l=8.2u
-xr10a n10a fb gnd rppd w=10u l=8.2u
+* the tenth unit as nine ninths (nine times as wide), pgr at seven ninths above fb
+xr10i pgfb n10h gnd rppd w=18u l=8.195u
+xr10h n10h pgr gnd rppd w=18u l=8.195u
+xr10g pgr n10f gnd rppd w=18u l=8.195u
+xr10f n10f n10e gnd rppd w=18u l=8.195u
+xr10e n10e n10d gnd rppd w=18u l=8.195u
+xr10d n10d n10c gnd rppd w=18u l=8.195u
+xr10c n10c n10b gnd rppd w=18u l=8.195u
+xr10b n10b n10a gnd rppd w=18u l=8.195u
+xr10a n10a fb gnd rppd w=18u l=8.195u
 xr9 fb n8 gnd rppd w=2u l=8.24u
 xr8 n8 n7 gnd rppd w=2u l=8.24u
 xr7 n7 n6 gnd rppd w=2u l=8.24u

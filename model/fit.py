@@ -485,7 +485,8 @@ def regulator_deck(environ):
     """The whole regulator on transistors, as benches/psrr.sp, at each PSRR supply."""
     body = [includes(environ, Path.cwd() / "cells" / "kaudro_loop.spice", Path.cwd() / "cells" / "kaudro.spice"),
             f"vsup vs 0 dc {PSRR_VINS[0]} ac 1", f"rsup vs vin {RSUP}", "vr vr 0 0.4", "rref vr vref 1k",
-            "xdut vin vout vref 0 kaudro", f"cout vout nesr {PSRR_COUT:g}", "resr nesr 0 1u",
+            "xdut vin vout vref 0 dvdd pgok kaudro", f"vdvdd dvdd 0 dc {environ['SIGNOFF_DVDD']}",
+            f"cout vout nesr {PSRR_COUT:g}", "resr nesr 0 1u",
             f"bload vout 0 i = {PSRR_LOAD:g}*min(1, max(v(vout), 0)/0.1)"]
     control = ["optran 1 1 1 1u 500u 0"]
     for i, vin in enumerate(PSRR_VINS):
@@ -500,7 +501,7 @@ def loops_deck(environ, vdd):
     """Both loop gains on transistors by Tian's method, as benches/stability.sp."""
     body = [includes(environ, Path.cwd() / "cells" / "kaudro_loop.spice"),
             f"vsup vs 0 dc {vdd}", f"rsup vs vin {RSUP}", "vr vr 0 0.4", "rref vr vref 1k",
-            "xdut vin vout vref 0 fb_div fb_amp cmb kaudro_loop",
+            "xdut vin vout vref 0 dvdd pgok fb_div fb_amp cmb kaudro_loop", f"vdvdd dvdd 0 dc {environ['SIGNOFF_DVDD']}",
             "vpo fb_amp fb_div dc 0 ac 0", "iio 0 fb_div dc 0 ac 0", "vpm cmb vout dc 0 ac 0", "iim 0 vout dc 0 ac 0",
             "cout vout nesr 1u", "resr nesr 0 1u", "vil nil 0 dc 0", "bload vout 0 i = v(nil)*min(1, max(v(vout), 0)/0.1)"]
     control = ["optran 1 1 1 1u 500u 0"]
@@ -831,7 +832,7 @@ def fit_corner(folder, environ, vins, vdd, ut):
 
 def main():
     environ = os.environ
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_DVDD", "SIGNOFF_TEMP"):
         if not environ.get(name):
             raise FitError(f"${name} is not set; signoff runs this bench")
     if not OSDI.exists():

@@ -65,9 +65,9 @@ def figures_in(text):
     return found
 
 
-def run_bench(folder, bench, standin, vdd=3.3, params=None):
+def run_bench(folder, bench, standin, vdd=3.3, params=None, dvdd=1.2):
     """Run benches/<bench>.sp on tests/cases/<standin> in folder, then the bench's post script."""
-    # built as signoff builds a run: title, vdd, the cells, the deck without its
+    # built as signoff builds a run: title, the corner's supplies, the cells, the deck without its
     # .include lines, the row's .param overrides
     folder.mkdir(parents=True, exist_ok=True)
     deck = [line for line in (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
@@ -75,7 +75,8 @@ def run_bench(folder, bench, standin, vdd=3.3, params=None):
     while deck and deck[-1].strip().lower() in ("", ".end"):
         deck.pop()
     overrides = [f".param {name}={value}" for name, value in (params or {}).items()]
-    text = [f"* {bench} bench on the stand-in {standin}", f".param vdd={vdd}",
+    deck = [line.replace("$ROOT", str(ROOT)) for line in deck]
+    text = [f"* {bench} bench on the stand-in {standin}", f".param vdd={vdd} dvdd={dvdd}",
             (CASES / standin).read_text(), *deck, *overrides, ".end"]
     (folder / "run.sp").write_text("\n".join(text) + "\n")
     (folder / "cells.spice").write_text("")

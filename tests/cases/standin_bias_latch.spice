@@ -25,13 +25,15 @@ rvg2 vg2 gnd 1meg
 rnga nga gnd 1meg
 rnrc nrc gnd 1meg
 .ends bias
-.subckt kaudro_loop vin vout vref gnd fb_div fb_amp cmb
+.subckt kaudro_loop vin vout vref gnd dvdd pgok fb_div fb_amp cmb
 xbias vin gnd pb vcas ss bias
 ro vout gnd 1meg                        ; output not driven: the bias bench reads nr alone
 rd1 vout fb_div 200k                    ; a divider, so that fb is not left floating
 rd2 fb_div gnd 100k
 rfa fb_amp gnd 1meg
+* power-good flag: an ideal threshold at 1.1 V
+bpgok pgok gnd v = v(vout) > 1.1 ? v(dvdd) : 0
 .ends kaudro_loop
-.subckt kaudro vin vout vref gnd
-xl vin vout vref gnd fb fb vout kaudro_loop
+.subckt kaudro vin vout vref gnd dvdd pgok
+xl vin vout vref gnd dvdd pgok fb fb vout kaudro_loop
 .ends kaudro

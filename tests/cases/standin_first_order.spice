@@ -6,9 +6,11 @@
 * so it enters 1.2 V +- 2% at tb + tau ln(50 (tau / T)(1 - exp(-T/tau))) and
 * never exceeds 1.2 V. The stand-in draws no input current, so v(vin) is the
 * bench's supply ramp.
-.subckt kaudro vin vout vref gnd
+.subckt kaudro vin vout vref gnd dvdd pgok
 bt nt gnd v = 1.2*min(max(v(vin) - 1, 0)/0.5, 1)   ; target: 0 to 1.2 V over VIN 1.0 to 1.5 V
 rt nt nf 10k                            ; with ct: tau = 10 us
 ct nf gnd 1n
 eo vout gnd nf gnd 1                    ; ideal output: the bench's load and capacitor do not touch tau
+* power-good flag: an ideal threshold at 1.1 V
+bpgok pgok gnd v = v(vout) > 1.1 ? v(dvdd) : 0
 .ends kaudro

@@ -12,7 +12,7 @@
 *     pa = 1 kHz, pb = 100 kHz, pc = 10 MHz, Rs = 0.3 Ohm, Z = the bench's 1 uF
 *     (and its 1 uOhm) || 1 uF || 1 MOhm at cmb: crossings near 577 Hz (60.5 deg)
 *     and 265 kHz (64.7 deg), so the low crossing binds.
-.subckt kaudro_loop vin vout vref gnd fb_div fb_amp cmb
+.subckt kaudro_loop vin vout vref gnd dvdd pgok fb_div fb_amp cmb
 * outer loop
 rin fb_amp gnd 10k                      ; loop side's input impedance: 10 kOhm
 cin fb_amp gnd 1.59155n                 ; ... in parallel with 1.59155 nF
@@ -42,4 +42,6 @@ c4 m3 gnd 15.9155p                      ; pc = 10 MHz
 ev nv gnd m3 gnd 1                      ; driver ...
 vdc nd nv dc 1.2                        ; ... at the output's DC level ...
 rsm nd vout 0.3                         ; ... behind 0.3 Ohm: with the 2 uF at the break, a pole at 265 kHz
+* power-good flag: an ideal threshold at 1.1 V
+bpgok pgok gnd v = v(vout) > 1.1 ? v(dvdd) : 0
 .ends kaudro_loop

@@ -8,7 +8,7 @@
 *     margin 51.9 deg;
 *   Miller loop: T = 100 (s/pa) / ((1 + s/pa)(1 + s/pb)(1 + s/pc)), pa = 1 kHz,
 *     pb = 10 kHz, pc = 2 MHz, margin 66.2 deg (the high crossing).
-.subckt kaudro_loop vin vout vref gnd fb_div fb_amp cmb
+.subckt kaudro_loop vin vout vref gnd dvdd pgok fb_div fb_amp cmb
 * outer loop
 rin fb_amp gnd 1meg                     ; loop side's load
 g1 gnd n1 fb_amp gnd 1m                 ; +1 mS into 1 MOhm: gain 1000
@@ -31,4 +31,6 @@ r4 m3 gnd 1k
 c4 m3 gnd 79.5775p                      ; pc = 2 MHz
 ev nv gnd m3 gnd 1                      ; ideal driver at the break ...
 vdc vout nv dc 1.2                      ; ... at the output's DC level
+* power-good flag: an ideal threshold at 1.1 V
+bpgok pgok gnd v = v(vout) > 1.1 ? v(dvdd) : 0
 .ends kaudro_loop

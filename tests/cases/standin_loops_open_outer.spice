@@ -3,7 +3,7 @@
 * so the divider's tap floats on the bench's probes). The Miller loop is the
 * one of the outer-loop-binds stand-in. Known answer: no figure (the outer loop's
 * return ratio cannot be formed, so no phase margin may be printed).
-.subckt kaudro_loop vin vout vref gnd fb_div fb_amp cmb
+.subckt kaudro_loop vin vout vref gnd dvdd pgok fb_div fb_amp cmb
 * outer loop: the amplifier is there, its output drives nothing
 rin fb_amp gnd 1meg                     ; loop side's load
 g1 gnd n1 fb_amp gnd 1m                 ; +1 mS into 1 MOhm: gain 1000
@@ -23,4 +23,6 @@ c4 m3 gnd 79.5775p                      ; pc = 2 MHz
 ev nv gnd m3 gnd 1                      ; driver ...
 vdc nd nv dc 1.2                        ; ... at the output's DC level ...
 rsm nd vout 1m                          ; ... behind 1 mOhm
+* power-good flag: an ideal threshold at 1.1 V
+bpgok pgok gnd v = v(vout) > 1.1 ? v(dvdd) : 0
 .ends kaudro_loop

@@ -10,7 +10,7 @@
 *     910 kHz (66.2 deg), so 66.2 deg binds; the 1 mOhm with the bench's 1 uF
 *     adds a pole at 159 MHz, which lowers it to 65.9 deg.
 * The outer loop's margin is the lower one.
-.subckt kaudro_loop vin vout vref gnd fb_div fb_amp cmb
+.subckt kaudro_loop vin vout vref gnd dvdd pgok fb_div fb_amp cmb
 * outer loop
 rin fb_amp gnd 1meg                     ; loop side's load, so that current injection has a path
 g1 gnd n1 fb_amp gnd 1m                 ; +1 mS into 1 MOhm: gain 1000
@@ -35,4 +35,6 @@ c4 m3 gnd 79.5775p                      ; pc = 2 MHz
 ev nv gnd m3 gnd 1                      ; driver ...
 vdc nd nv dc 1.2                        ; ... at the output's DC level ...
 rsm nd vout 1m                          ; ... behind 1 mOhm: with the bench's 1 uF, a pole at 159 MHz
+* power-good flag: an ideal threshold at 1.1 V
+bpgok pgok gnd v = v(vout) > 1.1 ? v(dvdd) : 0
 .ends kaudro_loop

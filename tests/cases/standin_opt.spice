@@ -1,8 +1,10 @@
 * Test stand-in with a known answer, not the product: the driver's nodes as ideal sources.
 * Known answer: vout = 3 vref (1.2 V at both loads), the gate 0.5 V below VIN, out1 = 2 vref and
 * out2 = -3.5 out1, so stage 2's gain is 3.5 (7 against vref, which would show a wrong reference).
-.subckt kaudro vin vout vref gnd
+.subckt kaudro vin vout vref gnd dvdd pgok
 xl vin vout vref gnd standin_loop
+* power-good flag: an ideal threshold at 1.1 V
+bpgok pgok gnd v = v(vout) > 1.1 ? v(dvdd) : 0
 .ends kaudro
 
 .subckt standin_loop vin vout vref gnd

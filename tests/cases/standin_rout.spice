@@ -6,7 +6,9 @@
 * 0.5 us pole, settled long before each window ends); after the release the
 * highest output is the glitch's 1.204 V, so the release excursion is
 * 14.815 + 4 = 18.815 mV.
-.subckt kaudro vin vout vref gnd
+.subckt kaudro vin vout vref gnd dvdd pgok
 bsrc ns gnd v = v(vin) > 1 ? 1.2 + 0.004*exp(-((time - 600u)/20u)^2) : 0   ; 1.2 V, and +4 mV at 600 us
 rsrc ns vout 0.5                        ; output resistance: 0.5 Ohm
+* power-good flag: an ideal threshold at 1.1 V
+bpgok pgok gnd v = v(vout) > 1.1 ? v(dvdd) : 0
 .ends kaudro
