@@ -9,7 +9,7 @@ SPEC       := build/signoff/kaudro/spec
 # every configuration in signoff/, less the included limits files
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim venv test pytest layout model rules signoff table readme pending clean crossings datasheet sweeps
+.PHONY: all sim venv test pytest layout model logic rules signoff table readme pending clean crossings datasheet sweeps
 
 # the steps of test run in the order they are listed
 .NOTPARALLEL:
@@ -29,7 +29,7 @@ $(VENV)/.done:
 
 # pytest first: it takes a minute or two and catches a broken bench or script
 # before the long sign-off run
-test: pytest layout rules signoff table pending
+test: pytest layout rules logic signoff table pending
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests
@@ -44,6 +44,17 @@ model: build/model/kaudro.osdi
 build/model/kaudro.osdi: model/kaudro.va
 	mkdir -p build/model
 	openvaf model/kaudro.va -o $@
+
+# the power-good logic for Icarus: pgood alone for ngspice's d_cosim, and the bench
+# and reset test that signoff's logic bench compiles again in its own folder
+LOGIC_SOURCES := rtl/pgood.sv $(sort $(wildcard benches/logic/*.sv))
+
+logic:
+	@command -v iverilog >/dev/null || { echo "make logic: iverilog is not on PATH" >&2; exit 1; }
+	mkdir -p build/logic
+	iverilog -g2012 -o build/logic/pgood.vvp rtl/pgood.sv
+	iverilog -g2012 -Wall -s pgood_tb -o build/logic/pgood_tb.vvp $(LOGIC_SOURCES)
+	iverilog -g2012 -Wall -s pgood_reset_tb -o build/logic/pgood_reset_tb.vvp $(LOGIC_SOURCES)
 
 # the specification's two kit rules measured on the GDS by our own script (the kit's
 # DRC in signoff judges them); it prints the worst of each and fails if it cannot run
