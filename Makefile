@@ -31,7 +31,7 @@ $(VENV)/.done:
 # before the long sign-off run
 test: pytest layout rules logic signoff table pending
 
-pytest: venv
+pytest: venv logic
 	$(PYTHON) -m pytest -q tests
 
 layout:

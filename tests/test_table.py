@@ -58,7 +58,7 @@ def test_margins_keep_the_bench_order_at_tt(run_script, tmp_path):
     """The outer loop is lower at 100u and the Miller loop at 30m: the columns keep the printed
     order (outer first) and are not sorted by value; settings sort by number (100u, 1m, 30m), and
     the ff_hot values (12, 13) are left out."""
-    done = run_table(run_script, spec_folder(tmp_path))
+    done = run_table(run_script, spec_folder(tmp_path), "--by-setting")
     assert done.returncode == 0, done.stderr
     assert "phase_margin at tt, each loop (deg):" in done.stdout
     assert "| cout | esr | iload | outer loop | Miller loop |" in done.stdout
@@ -68,10 +68,19 @@ def test_margins_keep_the_bench_order_at_tt(run_script, tmp_path):
     assert "| 12 |" not in done.stdout.split("phase_margin at tt")[1]
 
 
+def test_without_by_setting_only_the_lowest_margin_of_each_loop(run_script, tmp_path):
+    """Over every corner: the ff_hot values (12, 13) are the lowest of each loop."""
+    done = run_table(run_script, spec_folder(tmp_path))
+    assert done.returncode == 0, done.stderr
+    assert margin_lines(done.stdout) == []
+    assert "outer loop 12 deg (ff_hot" in done.stdout
+    assert "Miller loop 13 deg (ff_hot" in done.stdout
+
+
 @pytest.mark.parametrize("count", [1, 3])
 def test_margins_need_two_values_a_setting(run_script, tmp_path, count):
     values = "row,where,value,unit,netlist\n" + "phase_margin,tt cout=0.3u esr=0 iload=0,60,deg,schematic\n" * count
-    done = run_table(run_script, spec_folder(tmp_path, values=values))
+    done = run_table(run_script, spec_folder(tmp_path, values=values), "--by-setting")
     assert done.returncode != 0
     assert "expected 2" in done.stderr
     assert done.stdout == ""
@@ -85,7 +94,7 @@ def test_margins_of_an_unknown_row_fail(run_script, tmp_path):
 
 def test_out_writes_the_file(run_script, tmp_path):
     out = tmp_path / "results.md"
-    done = run_table(run_script, spec_folder(tmp_path), "--out", out)
+    done = run_table(run_script, spec_folder(tmp_path), "--out", out, "--by-setting")
     assert done.returncode == 0, done.stderr
     assert done.stdout == ""
     assert len(margin_lines(out.read_text())) == 3
@@ -112,7 +121,7 @@ def test_splice_rewrites_only_the_block(run_script, tmp_path):
     assert done.returncode == 0, done.stderr
     text = readme.read_text()
     assert text.startswith("# Title\n\nbefore\n<!-- results:begin -->\nSign-off run")
-    assert text.endswith("| 0.3u | 0 | 30m | 61.5 | 48.25 |\n<!-- results:end -->\nafter\n")
+    assert text.endswith("Miller loop 13 deg (ff_hot cout=0.3u esr=0 iload=30m).\n<!-- results:end -->\nafter\n")
     assert "old table" not in text
 
 

@@ -21,7 +21,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402  (after the backend)
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from table import TableError, finite, read_spec_table, read_values  # noqa: E402
+from table import TableError, finite, margins_table, read_spec_table, read_values, worst_margins  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "kaudro.limits.toml"
@@ -225,20 +225,6 @@ def worst(values, row, highest=True):
     return pick(figures_of(values, row), key=lambda item: item[1])
 
 
-def worst_margins(values, row="phase_margin"):
-    """((where, margin) of the outer loop, (where, margin) of the Miller loop), each at its lowest."""
-    # the stability bench prints the outer loop's margin first, then the Miller loop's
-    pairs = {}
-    for where, value in figures_of(values, row):
-        pairs.setdefault(where, []).append(value)
-    for where, found in pairs.items():
-        if len(found) != 2:
-            raise DatasheetError(f"values.csv: {row} at {where!r} has {len(found)} values, expected 2 (outer, Miller)")
-    outer = min(pairs.items(), key=lambda item: item[1][0])
-    miller = min(pairs.items(), key=lambda item: item[1][1])
-    return (outer[0], outer[1][0]), (miller[0], miller[1][1])
-
-
 def bench_folder(run, bench, where):
     folder = run.folder / "spec" / bench / where.replace(" ", "_").replace("=", "_")
     if not folder.is_dir():
@@ -347,26 +333,40 @@ def psrr_plot(run, records, path):
     for where, _ in figures_of(run.values, "psrr_20k"):
         runs.append(bench_folder(run, "psrr", where))
         data = read_columns(runs[-1] / "psrr.txt", ["frequency", "ps"])
-        curves[where] = (corner_and_supply(where), data["frequency"], data["ps"])
+        curves[corner_and_supply(where)] = (data["frequency"], data["ps"])
+    supplies = sorted({supply for _, supply in curves}, key=float)
+    if None in supplies or not supplies:
+        raise DatasheetError("psrr_20k: every run must name its supply (vdd)")
 
     sweeps = {}
     for row in record.rows:
-        if close(row["iload_a"], BENCH_LOAD) and close(row["cout_f"], BENCH_COUT):
-            key = (row["corner"], f"{row['vin_v']:g}")
+        key = (row["corner"], f"{row['vin_v']:g}")
+        if close(row["iload_a"], BENCH_LOAD) and close(row["cout_f"], BENCH_COUT) and key[1] in supplies:
             sweeps.setdefault(key, []).append((row["freq_hz"], row["psrr_db"]))
     if not sweeps:
         raise DatasheetError(f"{record.path}: no sweep at 30 mA and 1 uF, the load of the transistors' bench")
 
-    colour = colours([key for key, _, _ in curves.values()] + list(sweeps))
-    figure, axes = new_figure()
-    for where, (key, freq, psrr) in curves.items():
-        axes.semilogx(freq, psrr, color=colour[key], label=where)
-    for key, points in sorted(sweeps.items()):
-        points.sort()
-        axes.semilogx(*zip(*points), "--", color=colour[key], label=f"model {key[0]} vdd={key[1]}")
-    save_spectrum(figure, axes, "PSRR (dB)", path)
-    return ("PSRR from VIN to VOUT at 30 mA, 1 uF. Solid: transistors, "
-            f"{run_words(run, one_view(runs))}. Dashed: {record_words(record)}.")
+    # one colour a corner; one panel a supply
+    colour = colours([corner for corner, _ in curves] + [corner for corner, _ in sweeps])
+    figure, panels = new_figure(rows=len(supplies))
+    panels = np.atleast_1d(panels)
+    for axes, supply in zip(panels, supplies):
+        for (corner, vin), (freq, psrr) in sorted(curves.items()):
+            if vin == supply:
+                axes.semilogx(freq, psrr, color=colour[corner], label=f"{corner}")
+        for (corner, vin), points in sorted(sweeps.items()):
+            if vin == supply:
+                points.sort()
+                axes.semilogx(*zip(*points), "--", color=colour[corner], label=f"{corner}, model")
+        axes.set_title(f"VIN = {supply} V", fontsize=8)
+        axes.set_ylabel("PSRR (dB)")
+        axes.grid(True, which="both", alpha=0.3)
+        axes.legend(fontsize=6, ncol=2)
+    panels[-1].set_xlabel("frequency (Hz)")
+    save(figure, path)
+    return ("PSRR from VIN to VOUT at 30 mA, 1 uF, one panel for each supply and one colour for each corner. "
+            f"Solid: transistors, {run_words(run, one_view(runs))}. Dashed: {record_words(record)}. "
+            "The model's other loads and capacitors are left to its sweep record.")
 
 
 def noise_plot(run, records, path):
@@ -577,6 +577,9 @@ def document(run, parts, items=None):
         f"signoff simulated {block_words(run.blocks)}. The table is signoff's own (spec/table.md), copied as "
         "it was written, with the status and the view of every row as signoff gives them.",
         run.table.strip(),
+        "The phase margin of both loops at tt, at every load, output capacitor and ESR of the row "
+        "phase_margin (from the same run's spec/values.csv, which signoff does not print as a table):",
+        margins_table(run.values, "phase_margin").strip(),
         "## Open items",
         "What is not met yet, or not built yet, as the project's list of open items (signoff/pending) "
         "gives it when this datasheet was written:",

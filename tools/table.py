@@ -1,4 +1,4 @@
-"""The README's results: signoff's own spec/table.md of a run, and the phase margins of both loops at tt."""
+"""The README's results: signoff's own spec/table.md of a run, and the lowest phase margin of each loop."""
 
 import argparse
 import csv
@@ -101,19 +101,9 @@ def number_of(text):
 
 def margins_table(values, row):
     """The row's values at tt, a line per `at` setting: (outer loop, Miller loop)."""
-    # The stability bench prints pm_deg for the outer loop first, so each setting must
-    # hold exactly two values, kept in that order and never sorted by size.
-    pairs, unit = {}, ""
-    for name, where, value, unit_ in values:
-        if name == row and where.split()[0] == TYPICAL:
-            pairs.setdefault(where, []).append(value)
-            unit = unit_
-    if not pairs:
-        raise TableError(f"no value of {row} at {TYPICAL}")
+    pairs, unit = loop_pairs(values, row, TYPICAL)
     keys, settings = set(), []
     for where, found in pairs.items():
-        if len(found) != 2:
-            raise TableError(f"{row} at {where!r}: {len(found)} values, expected 2 (outer, Miller)")
         try:
             at = dict(word.split("=", 1) for word in where.split()[1:])
         except ValueError:
@@ -136,6 +126,37 @@ def margins_table(values, row):
     return "\n".join(lines) + "\n"
 
 
+def loop_pairs(values, row, corner=None):
+    """{where: (outer, Miller)} of the row, at one corner or all of them."""
+    # The stability bench prints pm_deg for the outer loop first, so each setting must
+    # hold exactly two values, kept in that order and never sorted by size.
+    pairs, unit = {}, ""
+    for name, where, value, unit_ in values:
+        if name == row and (corner is None or where.split()[0] == corner):
+            pairs.setdefault(where, []).append(value)
+            unit = unit_
+    if not pairs:
+        raise TableError(f"no value of {row}" + (f" at {corner}" if corner else ""))
+    for where, found in pairs.items():
+        if len(found) != 2:
+            raise TableError(f"{row} at {where!r}: {len(found)} values, expected 2 (outer, Miller)")
+    return pairs, unit
+
+
+def worst_margins(values, row="phase_margin"):
+    """((where, margin) of the outer loop, (where, margin) of the Miller loop), each at its lowest."""
+    pairs, _ = loop_pairs(values, row)
+    outer = min(pairs.items(), key=lambda item: item[1][0])
+    miller = min(pairs.items(), key=lambda item: item[1][1])
+    return (outer[0], outer[1][0]), (miller[0], miller[1][1])
+
+
+def worst_margins_line(values, row):
+    (outer_where, outer), (miller_where, miller) = worst_margins(values, row)
+    return (f"Lowest {row} of each loop over every corner and setting: outer loop {outer:.4g} deg "
+            f"({outer_where}), Miller loop {miller:.4g} deg ({miller_where}).\n")
+
+
 def commit():
     try:
         done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
@@ -147,13 +168,16 @@ def commit():
     return done.stdout.strip()
 
 
-def build(spec, run, row):
+def build(spec, run, row, by_setting=False):
     """The whole text; raises TableError."""
     if not run.strip():
         raise TableError("--run needs a name")
     spec = Path(spec)
     table = read_spec_table(spec / "table.md")
-    margins = margins_table(read_values(spec / "values.csv"), row)
+    values = read_values(spec / "values.csv")
+    margins = worst_margins_line(values, row)
+    if by_setting:
+        margins += "\n" + margins_table(values, row)
     # the run's date is when signoff wrote its table
     date = datetime.date.fromtimestamp((spec / "table.md").stat().st_mtime).isoformat()
     header = (f"Sign-off run \"{run.strip()}\" of {date} at commit {commit()}, copied from its spec/table.md "
@@ -176,7 +200,8 @@ def arguments(argv):
     parser.add_argument("--spec", required=True, help="the run's spec folder (table.md, values.csv)")
     parser.add_argument("--run", required=True, help="the run's name, printed above the table")
     parser.add_argument("--margins", metavar="ROW", default="phase_margin",
-                        help="the row whose figures at tt are listed by setting (default phase_margin)")
+                        help="the row of both loops' phase margins (default phase_margin)")
+    parser.add_argument("--by-setting", action="store_true", help="add that row's figures at tt, a line per setting")
     parser.add_argument("--out", help="write here rather than to standard output")
     parser.add_argument("--splice", help=f"rewrite the block between '{BEGIN}' and '{END}' of this file in place")
     return parser.parse_args(argv)
@@ -185,7 +210,7 @@ def arguments(argv):
 def main(argv=None):
     args = arguments(sys.argv[1:] if argv is None else argv)
     try:
-        text = build(args.spec, args.run, args.margins)
+        text = build(args.spec, args.run, args.margins, args.by_setting)
         if args.splice:
             text = splice(args.splice, text)
         target = args.splice or args.out
