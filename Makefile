@@ -29,7 +29,7 @@ $(VENV)/.done:
 
 # pytest first: it takes a minute or two and catches a broken bench or script
 # before the long sign-off run
-test: pytest layout rules logic signoff table pending
+test: logic pytest layout rules signoff table pending
 
 pytest: venv logic
 	$(PYTHON) -m pytest -q tests

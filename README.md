@@ -78,14 +78,15 @@ the discharge switch or the start-up circuits.
 The block below is written by `make readme` after a whole `signoff run
 signoff/kaudro.toml`. Its first line names the run, its date and the commit. Then
 comes signoff's own table of the run (spec/table.md), copied as signoff wrote it
-with the status and the view of every row, and then the phase margin of both loops
-at tt at every load, output capacitor and ESR (from spec/values.csv), which signoff
-does not print. In that run the driver core is extracted from its layout and the
-other blocks are simulated from their schematics; the model row compares the
-Verilog-A model with those transistors. Signoff's status column says "on the
-schematic" for every row of this configuration, including those run on the
-extracted driver. Rows that are not met stand in signoff/pending with their reason.
-The [datasheet](doc/datasheet.md) shows the same table with the main curves.
+with the status and the view of every row, and then the lowest phase margin of each
+loop over every corner and setting (from spec/values.csv); the margins at tt at
+every load, output capacitor and ESR are in the datasheet. In that run the driver
+core is extracted from its layout and the other blocks are simulated from their
+schematics; the model row compares the Verilog-A model with those transistors.
+Signoff's status column says "on the schematic" for every row of this
+configuration, including those run on the extracted driver. Rows that are not met
+stand in signoff/pending with their reason. The [datasheet](doc/datasheet.md)
+shows the same table with the main curves.
 
 <!-- results:begin -->
 Sign-off run "CI (.ci/run)" of 2026-12-24 at commit 533a115, copied from its spec/table.md by tools/table.py; do not edit it by hand.
@@ -200,6 +201,9 @@ phase_margin at tt, each loop (deg):
   results to build/results.md and prints signoff/pending. The pytest suite comes
   first because it takes about a minute and catches a broken bench or script before
   the many minutes of sign-off.
+- `make logic`: Icarus compiles the power-good logic (rtl/pgood.sv) alone into
+  build/logic/pgood.vvp, which the startup, regulate and pgsag benches run through
+  ngspice's d_cosim, and its two testbenches; `make test` runs it before pytest.
 - `make model`: OpenVAF compiles model/kaudro.va into build/model/kaudro.osdi, which
   the model bench loads; `make signoff` builds it first.
 - `make layout`: layout/driver.py writes build/layout/driver.gds, run with the
@@ -223,7 +227,8 @@ phase_margin at tt, each loop (deg):
   specification's ranges (outside CI, about ten minutes) and writes the record
   doc/crossings.md, which names its commit and what failed.
 - `bash .ci/run`: what CI runs. It installs make and python3-venv if they are
-  missing, checks for ngspice, OpenVAF, signoff and the kit, then runs `make test`.
+  missing, checks for ngspice, OpenVAF, signoff, Icarus, the OpenROAD tools, the
+  kit and the stock flow, then runs `make test`.
 
 ## Required tools
 
@@ -233,12 +238,16 @@ phase_margin at tt, each loop (deg):
   `make test` prints; SIGNOFF FAIL or ERROR fails CI.
 - ngspice 45 with OSDI, and the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2).
 - OpenVAF, for the Verilog-A model.
+- Icarus Verilog 13 (iverilog, vvp) with ngspice's d_cosim shim (ivlng), for the
+  power-good logic.
+- OpenROAD-flow-scripts under `$FLOW_HOME` with its ihp-sg13g2 platform, and
+  OpenROAD, OpenSTA (sta), Yosys and KLayout on PATH, for the flow bench.
 - python3 with venv and pip; `make test` installs the Python packages itself.
 
 ## Files
 
 - cells/: one block a file, hand-written SPICE: bias, stage1, stage2, stage3,
-  pass, divider (the leaves), driver (stages 1 to 3 and Cm), kaudro_loop (every
+  pass, divider, pgcomp (the leaves), driver (stages 1 to 3 and Cm), kaudro_loop (every
   block wired, both loops open), kaudro (the IP).
 - benches/: plain ngspice decks, one a bench, and the measurement scripts that
   signoff runs after them (pm.py: phase margins from Tian's loop gain; soa.py:
@@ -247,6 +256,13 @@ phase_margin at tt, each loop (deg):
   figure when it lies outside 1.176 to 1.224 V. The psrr, startup, loadstep and
   dropout benches also write the curves that the datasheet plots into their run
   folders with wrdata (psrr.txt, startup.txt, loadstep.txt, dropout.txt).
+- rtl/pgood.sv: the power-good flag's deglitch logic, synthesisable SystemVerilog.
+  benches/logic/ holds its Icarus testbenches (a model of the analog half, a
+  reference model of the flag's rules, the timing checks and the reset test) and
+  benches/logic.py runs them as the logic bench.
+- flow/: the stock OpenROAD flow's configuration for pgood, its SDC, the OpenSTA
+  script and run.py, the flow bench (ORFS through to the routed design, then
+  OpenSTA at the slow and fast standard-cell corners).
 - model/: kaudro.va (the Verilog-A model) and fit.py (the model bench: block benches,
   fit, and the comparison with the transistors).
 - signoff/: kaudro.limits.toml (an equal copy of the locked limits),
