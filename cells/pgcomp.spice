@@ -77,6 +77,14 @@ xmoff goodlow notgood gnd gnd sg13_hv_nmos w=1u l=1u ng=1
 * goodlow is pulled down directly as well: its diode alone lets go too slowly
 xmng2 goodlow outf gnd gnd sg13_hv_nmos w=1u l=1u ng=1
 
+* wake: vlow is vok inverted and holds good low while the supply is low, so that the
+* latch always wakes in notgood and the flag then rises only at pgr
+xmpl vlow pb vin vin sg13_hv_pmos w=1u l=8u ng=1
+xmnl vlow vok gnd gnd sg13_hv_nmos w=1u l=2u ng=1
+xmdv vlow vlow vlowd gnd sg13_hv_nmos w=1u l=4u ng=1
+xmdw vlowd vlowd gnd gnd sg13_hv_nmos w=1u l=4u ng=1
+xmrs good vlow gnd gnd sg13_hv_nmos w=1u l=1u ng=1
+
 * level shift: sixteen times goodlow's current against a weak dvdd pull-up, and only
 * while vok is high, so that pgok is low without VIN, bias or a working comparator
 xmls shift goodlow nshift gnd sg13_hv_nmos w=4u l=1u ng=1
@@ -102,4 +110,6 @@ cw13 notgoodlow gnd 10f
 cw14 nshift gnd 10f
 cw15 shift gnd 10f
 cw16 pgok gnd 10f
+cw17 vlow gnd 10f
+cw18 vlowd gnd 10f
 .ends pgcomp
