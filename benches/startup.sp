@@ -68,6 +68,6 @@ write soa.raw
 let iin = -i(vsup)
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt v(vin) v(vout) iin
+wrdata startup.txt v(vin) v(vout) iin v(pgok) v(pg)
 .endc
 .end

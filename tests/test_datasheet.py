@@ -68,9 +68,11 @@ def make_run(root, settle=(62.0, 98.3)):
     time = np.linspace(0, 400e-6, 401)
     for where, value in zip(["tt cout=0.3u iload=0 vdd=1.6", "tt cout=2.7u iload=0 vdd=1.6"], settle):
         values.append(f"startup_settle,{where},{value},us,schematic")
-        write_columns(bench(run, "startup", where) / "startup.txt", ["time", "v(vin)", "v(vout)", "iin"],
+        pgok = np.where(time > 60e-6, 1.2, 0.0)
+        write_columns(bench(run, "startup", where) / "startup.txt",
+                      ["time", "v(vin)", "v(vout)", "iin", "v(pgok)", "v(pg)"],
                       [time, np.minimum(time / 10e-6, 1) * 1.6, np.minimum(time / 60e-6, 1) * 1.2,
-                       np.full_like(time, 0.01)])
+                       np.full_like(time, 0.01), pgok, np.where(time > 80e-6, 1.2, 0.0)])
 
     values.append("load_step,tt,24,mV,schematic")
     share = np.clip((time - 300e-6) / 1e-6, 0, 1)

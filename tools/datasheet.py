@@ -418,23 +418,28 @@ def loops_plot(run, path):
 def startup_plot(run, path):
     where, settle = worst(run.values, "startup_settle")
     runs = bench_folder(run, "startup", where)
-    data = read_columns(runs / "startup.txt", ["time", "v(vin)", "v(vout)", "iin"])
-    figure, axes = new_figure()
+    data = read_columns(runs / "startup.txt", ["time", "v(vin)", "v(vout)", "iin", "v(pgok)", "v(pg)"])
+    figure, (axes, flag) = new_figure(rows=2)
     time = data["time"] * 1e6
     axes.plot(time, data["v(vin)"], label="VIN")
     axes.plot(time, data["v(vout)"], label="VOUT")
     current = axes.twinx()
     current.plot(time, data["iin"] * 1e3, color="tab:red", linewidth=0.8, label="input current")
-    axes.set_xlabel("time (us)")
     axes.set_ylabel("voltage (V)")
     current.set_ylabel("input current (mA)")
-    axes.grid(True, alpha=0.3)
     lines = axes.get_legend_handles_labels()
     more = current.get_legend_handles_labels()
     axes.legend(lines[0] + more[0], lines[1] + more[1], fontsize=7, loc="center right")
+    flag.plot(time, data["v(pgok)"], label="pgok (comparator)")
+    flag.plot(time, data["v(pg)"], label="pg (after the deglitch)")
+    flag.set_ylabel("flag (V)")
+    flag.set_xlabel("time (us)")
+    flag.legend(fontsize=7, loc="center right")
+    for panel in (axes, flag):
+        panel.grid(True, alpha=0.3)
     save(figure, path)
     return (f"Start-up from a 10 us supply ramp at the slowest point, {where} (settled "
-            f"after {settle:.4g} us), {run_words(run, view_of(runs))}.")
+            f"after {settle:.4g} us), with the power-good flag below, {run_words(run, view_of(runs))}.")
 
 
 def loadstep_plot(run, path):
