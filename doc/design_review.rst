@@ -2,13 +2,15 @@ Kaudro: design review
 =====================
 
 Kaudro's plan was reviewed twice before the first cut, the first cut once, and the
-changes made after that review twice more. Each failing case is listed here with
+changes made after that review twice more; the plan of the later round (the
+power-good flag, the pass device with its pads, the current limit) once, and the
+flag's second divider tap once more before it was built. Each failing case is listed here with
 its severity, what we changed (or why nothing), and the run or test that shows the
 answer. The figures of the first two tables come from the whole ``signoff run
 signoff/kaudro.toml`` of the first cut (commit c5787a9, schematic with estimated
 wire loads); the circuit has changed since, and the current figure of every row,
 with the driver extracted from its layout, is in the README's table of results.
-Nothing here comes from the model, which is not built yet.
+Nothing here comes from the model.
 
 Review of the plan
 ------------------
@@ -366,3 +368,114 @@ use of the precharge, the clamps and the resizing) and found three faults.
        after the exit.
      - dropexit bench at ff_hot and ss_hot, 0.3 and 1 uF (scratch runs of the
        same deck, lowest output after the peak); no row bounds the dip.
+
+Review of the later round
+-------------------------
+
+The plan of the later round was read by one reviewer with the specification, the
+plan, the locked limits and the netlists of commit 0505793. Findings L1 and L5 were
+shown by short ngspice runs on that circuit with the extracted driver, the others by
+arithmetic on the plan's own figures. The power-good flag answers L1, L3 and L4; L2
+belongs to the current limit and L5 to the pass device's layout, neither built yet,
+and both stand in signoff/pending. The figures in the last column come from
+``signoff sim`` runs of the named bench on the schematic of bias, divider and pgcomp
+(pgthresh) or on the whole circuit with the driver extracted (startup, pgsag), at the
+four locked corners with the mismatch run (30 samples) where the row has one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 30 29
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - run or test
+   * - L1
+     - Nothing in the comparator sensed VIN: on a 1 us fall of VIN to 1.0 V at
+       ss_cold the pair's tail fell from 521 to 3.1 nA and the flag outlived the
+       sag by up to 6.1 us; powering down, it stayed good to VIN = 0.41 V.
+     - high
+     - A supply comparator in pgcomp: 8 of 29 rhigh units of VIN, with the same
+       ratio in capacitors so that it follows 1 us edges, against a replica of the
+       VREF side. Below about 1.45 V it forces the latch not good and turns the
+       level shift off, so pgok is low without VIN, bias or a working pair.
+     - Rows pgthresh_vin_low_13 and pgthresh_vin_low_10 (limit 2 us): at worst
+       1.85 and 1.10 us (ff_hot). Rows pg_sag_fall and pg_powerdown in the pgsag
+       bench, every corner.
+   * - L2
+     - The current limit's window (45 to 150 mA) breaks start-up settling with
+       2.7 uF and the inrush row.
+     - medium
+     - None yet: the current limit is not built. The window of 65 to 130 mA stands
+       in the plan.
+     - Listed in signoff/pending under current-limit.
+   * - L3
+     - With 30 units and pgfb at 11 the rising threshold sat 1.9 mV above the
+       bottom of its window, and about 28 % of samples fell below it.
+     - high
+     - 27 units, pgfb at 10 (0.4 V at VOUT = 1.080 V, the centre of the falling
+       window), and a second tap pgr for the rising threshold (see the next
+       section); offset sigma about 0.9 mV at the taps from 100 um2 input devices.
+     - Rows pgthresh_rising (1.1022 to 1.1120 V against 1.092 to 1.116 V),
+       pgthresh_falling (1.0749 to 1.0888 V against 1.068 to 1.092 V) and
+       pgthresh_hysteresis (21.8 mV at least, against 12 mV), every corner over the
+       mismatch run.
+   * - L4
+     - A clock range of 32 kHz to 50 MHz broke the flag's timing rows, and a
+       stopped clock held pg high.
+     - medium
+     - The clock is 1 MHz. pgok low clears pg and the count asynchronously, and
+       the release passes through the two-flop synchroniser.
+     - Logic bench (clock stopped and restarted, reset in mid-count): rows
+       logic_bench and logic_reset. Row pg_sag_fall (pgsag).
+   * - L5
+     - Extraction gives each of the pass device's 500 fingers an instance, and a
+       whole-circuit run becomes five times slower.
+     - medium
+     - None yet: the pass device is not drawn.
+     - Listed in signoff/pending under pass-layout.
+
+Review of the divider's second tap
+----------------------------------
+
+Building the flag changed its plan: the rising threshold comes from a second tap,
+pgr, on the tenth unit of the divider, chosen by the comparator's latch, instead of
+a sub-unit switched by the output. The changed plan was read before it was built,
+by a reading of the specification and the changed plan alone, and three faults were
+found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 30 29
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - run or test
+   * - P1
+     - A tap placed by the hysteresis alone put the rising threshold off the
+       centre of its window, so the offset's spread reached one edge first.
+     - medium
+     - pgr seven ninths of the way up the tenth unit: VREF at pgr is VOUT =
+       1.10455 V, 0.55 mV above the centre of 1.092 to 1.116 V.
+     - Row pgthresh_rising over the mismatch run, every corner.
+   * - P2
+     - The latch's state at power-up is not defined: it can wake in its good
+       state and raise the flag with VOUT between the thresholds.
+     - high
+     - A wake reset: vok inverted pulls the latch's good node low while the supply
+       is low, so the latch always wakes not good.
+     - Row pgthresh_wake: VIN returns from 1.0 V and from 1.3 V with VOUT at
+       1.09 V, after a good flag; pgok stays low at every corner over the mismatch
+       run. The planted fault pg_wake_reset (the reset left out) turns pgok high
+       after the return from 1.3 V (schematic, tt).
+   * - P3
+     - Switches that choose the tap at the comparator's inputs put their charge
+       and resistance on the taps and chatter at the threshold.
+     - medium
+     - No switch at the inputs: one PMOS on each tap against the VREF device, on
+       one tail, and the latch chooses which output may pull the good node down.
+     - Rows pgthresh_rising, pgthresh_falling and pgthresh_hysteresis.
+

@@ -527,8 +527,9 @@ def pin_table():
 def corner_table():
     try:
         corners = tomllib.loads(read_text(LIMITS))["corner"]
-        lines = ["| Corner | Process | VIN (V) | Temperature (C) |", "|---|---|---|---|"]
-        lines += [f"| {c['name']} | {c['process']} | {c['vdd']:g} | {c['temp']:g} |" for c in corners]
+        lines = ["| Corner | Process | VIN (V) | dvdd (V) | Temperature (C) |", "|---|---|---|---|---|"]
+        lines += [f"| {c['name']} | {c['process']} | {c['vdd']:g} | {c['params']['dvdd']:g} | {c['temp']:g} |"
+                  for c in corners]
     except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
         raise DatasheetError(f"{LIMITS}: can't read its corners: {error}") from None
     return "\n".join(lines)
@@ -609,7 +610,14 @@ Its loop has four stages and one Miller capacitor. The third stage, which drives
 gate, is biased dynamically: as the load rises, a PMOS that shares the pass device's gate-source
 voltage switches a resistor into the driver's load, so the gate pole climbs with the output pole at heavy load while the driver
 idles on a few microamps at no load. A soft start brings the output up in regulation, and stage 1's
-slew rate bounds the input current that charges the output capacitor."""
+slew rate bounds the input current that charges the output capacitor.
+
+A power-good flag tells the SoC's power manager that the output is in regulation. A comparator in
+the VIN domain, on two taps of the feedback divider, raises pgok when VOUT passes 1.105 V and drops
+it when VOUT falls below 1.080 V (typical thresholds; the limits are 1.092 to 1.116 V and 1.068 to
+1.092 V), and forces it low while VIN is below about 1.45 V. pgok comes out in the SoC's always-on
+logic supply dvdd. A small synchronous block (rtl/pgood.sv, clocked at 1 MHz) raises pg on the 16th
+consecutive good sample of pgok, and clears it at once, without a clock, when pgok or rst_n falls."""
 
 CONDITIONS = """\
 | Parameter | Min | Typ | Max | Unit |
@@ -620,7 +628,9 @@ CONDITIONS = """\
 | Temperature | -40 | | 125 | C |
 | Reference VREF, from outside | | 0.4 | | V |
 | Output capacitor, outside | 0.3 | | 2.7 | uF |
-| Its ESR | 0 | | 10 | mOhm |"""
+| Its ESR | 0 | | 10 | mOhm |
+| Logic supply dvdd | 1.08 | 1.2 | 1.32 | V |
+| Logic clock clk | | 1 | | MHz |"""
 
 
 def build(run_folder, records, out, name=None):

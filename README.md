@@ -50,11 +50,33 @@ schematics.
 | vout | output | 1.2 V, 0 to 30 mA, with 0.3 to 2.7 uF outside |
 | vref | input | 0.4 V reference, from outside |
 | gnd | supply | ground and substrate |
+| dvdd | supply | the SoC's always-on 1.2 V logic supply, for the flag's level shift and logic |
+| pgok | output | the flag before its logic: high while VOUT is good (dvdd domain) |
+| clk | input | the logic's 1 MHz always-on clock (rtl/pgood.sv) |
+| rst_n | input | the logic's reset, low active |
+| pg | output | power good, after the deglitch (rtl/pgood.sv) |
+
+The power-good flag has an analog half in the VIN domain and a logic half in dvdd.
+The feedback divider is cut into 27 equal units, with fb at 9 and pgfb at 10 from
+ground, and a second tap, pgr, seven ninths of the way up the tenth unit. The
+comparator, on a quarter of the bias unit, sets the VREF device against one PMOS on
+each tap, all on one tail over an NMOS mirror. Each tap's output pulls down the good
+node of a latch while that tap is below VREF: pgfb's always, pgr's only while the
+latch is not good. So the flag rises when pgr passes VREF (VOUT = 1.105 V) and falls
+when pgfb does (1.080 V); the hysteresis is a ratio of matched resistors and does
+not move with temperature. A supply comparator (a resistor tap of VIN against a
+VREF-side replica) forces not good while VIN is below about 1.45 V, whatever the
+bias or the pair do, and holds the latch in its not-good state, so the latch always
+wakes there. A 3.3 V NMOS pulls a dvdd node down against a weak dvdd pull-up, only
+while the supply is good, and a dvdd inverter gives pgok. pgood.sv, clocked at 1 MHz,
+raises pg on the 16th consecutive good sample of pgok after a two-flop
+synchroniser; pgok low or rst_n low clears pg and the count at once, without a clock.
+The whole-circuit benches run pgood.sv through ngspice's d_cosim.
 
 ## The model
 
-model/kaudro.va is a Verilog-A model of the regulator with the same four pins, compiled
-by OpenVAF for ngspice. It is written as the loop's equations: stage 1 as gm1 (with the
+model/kaudro.va is a Verilog-A model of the regulator with its four pins vin, vout,
+vref and gnd (the power-good flag is not in it), compiled by OpenVAF for ngspice. It is written as the loop's equations: stage 1 as gm1 (with the
 pair's own pole) into out1, stages 2 and 3 as transconductances into out2 and the gate,
 Cm, the divider with C2 and C3, and the paths by which VIN reaches out1, out2 and the
 gate. The pass device and MP3 follow one fitted I-V law in VSG and VSD, so the model
@@ -183,6 +205,14 @@ phase_margin at tt, each loop (deg):
 - The divider draws 40 uA and Cm is 62 pF, for the phase margin over mismatch
   and the inrush; the ground current is 77 uA at tt, 3.6 V.
 - A discharge switch on VOUT and an overshoot comparator act outside regulation.
+- The flag's hysteresis comes from a second tap on the divider (pgr), chosen by the
+  latch at the comparator's output, rather than a sub-unit switched in the divider
+  or switches at the comparator's inputs: switches at the inputs chattered at the
+  threshold, and switches in the sources added offset. pgr sits seven ninths of the
+  way up the tenth unit, at 1.105 V, the centre of the rising window (the design
+  review, section "Review of the divider's second tap").
+- The flag's start-up rows come from the startup bench's runs rather than a bench
+  of their own: the runs are the same, and each costs a minute with the logic's clock.
 - The accuracy and dropout benches are slow transients rather than .dc sweeps:
   a .dc sweep's failed operating points fell back to a state with the soft start
   still charging.

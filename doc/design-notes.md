@@ -381,3 +381,79 @@ is the deck in benches/ that gave the figure, at the corner given.
   unless every vector is saved.
 - Fix: a 1 GH inductor; `save all` before the noise analysis, and its plot found by
   `setplot previous`.
+
+## 27. The flag's tap switches chattered and added offset
+
+- Seen: the first comparator chose pgfb or a rising-side tap with CMOS switches at
+  its inputs; near the threshold the flag toggled on a slow VOUT ramp (pgthresh,
+  tt). Moving the choice to switches in the pair's sources stopped the chatter but
+  added offset and a slow node at the tail.
+- Cause: the switches' charge landed on high-impedance taps of a 40 uA divider
+  exactly when the latch flipped, and a source switch's resistance carries the
+  pair's current.
+- Fix: no switch in the signal path. One PMOS on each tap against the VREF device,
+  all on one tail; the latch at the outputs decides which tap's output may pull its
+  good node down.
+
+## 28. The supply comparator lagged a 1 us VIN fall
+
+- Seen: with the supply divider of rhigh alone, pgok let go more than 2 us after the
+  start of a 1 us fall of VIN to 1.3 V (pgthresh).
+- Cause: the string's megohms against its own and the input device's capacitance
+  delay vtap by microseconds.
+- Fix: capacitors in the same ratio across the string, large against its own (the
+  top one 12 % larger for the string's capacitance to ground). At worst the flag now
+  falls 1.85 us after the start of the fall (ff_hot, over the mismatch run).
+
+## 29. The level shift let go slowly, and raced the supply at power-up
+
+- Seen: pgok stayed high well after the latch had flipped to not good; on a fast
+  supply ramp pgok pulsed high before the bias ran (pgthresh, tt).
+- Cause: goodlow discharged through its diode alone; and before pb and vok were
+  defined, the level shift's NMOS was driven by whatever goodlow held.
+- Fix: goodlow pulled down directly by outf as well as by notgood, and the level
+  shift's current path enabled only by vok, which starts low.
+
+## 30. The latch could wake good
+
+- Seen: with VOUT held at 1.09 V, between the thresholds, VIN dropped to 1.3 V for
+  10 us and returned: the flag came back high although VOUT had not passed the
+  rising threshold since (pgthresh, tt: pg_wake = 1).
+- Cause: the latch's state is held in node voltages that a short sag does not
+  clear; vok forced pgok low, but not the latch.
+- Fix: a wake reset, vok inverted, pulls the latch's good node low while the supply
+  is low (pgthresh, every corner over the mismatch run: pg_wake = 0). The planted
+  fault pg_wake_reset leaves it out.
+
+## 31. d_cosim: one analysis a deck
+
+- Seen: a deck with `op` before `tran` hung in the transient with the Icarus
+  logic.
+- Cause: after the first analysis the d_cosim instance has lost its ports, and
+  the simulator cannot be restarted.
+- Fix: one analysis a deck; the start-up deck passes its run length to the control
+  block with `.csparam`.
+
+## 32. The logic's clock sets the run time of the whole-circuit benches
+
+- Seen: the regulate bench at tt took 53.8 s with the logic and its clock, 16.9 s
+  with the logic and no clock edges, and 32 s without the logic but with the clock
+  (10469 against 2229 time points in 300 us).
+- Cause: each 1 ns edge of the 1 MHz clock is a breakpoint, and the step size
+  has to build up again after each one.
+- Fix: none: the benches keep the clock the plan gives them (1 MHz, 1 ns edges,
+  100 Ohm). The cost is in the CI time.
+
+## 33. The stock flow's traps for a 33-cell block
+
+- Seen: the flow stopped at PDN-0185; the port delays, placed against the clock
+  tree, were lost after clock-tree synthesis; the detailed router left violations
+  where fill went in after it; and the set_load of the SDC was lost in OpenSTA.
+- Cause: the platform's TopMetal straps do not fit a core 53 um wide; the flow
+  unsets SDC_FILE before CTS; fill placed after routing meets routed wires; and
+  the SDC's set_load counts only once the parasitics it adds to have been read.
+- Fix (flow/config.mk and flow/sta.tcl): a core of 60 by 57 um; the SDC under a
+  name of our own, read again once the tree exists, with timing repaired after
+  that; fill (without decaps) ahead of the detailed router; in OpenSTA the SDC
+  after the first read of the parasitics, which are then read once more. Tracks
+  follow the cells' own grid (0.48 by 3.78 um), which the platform's pitches miss.
