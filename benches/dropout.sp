@@ -50,7 +50,7 @@ if k > 0
 else
   echo "note: the output never fell 2% over the ramp: no dropout figure"
 end
-set filetype=ascii
+set filetype=binary
 write soa.raw
 * the curve for the datasheet, against time: VIN first falls from the corner's supply
 set wr_singlescale

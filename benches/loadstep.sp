@@ -50,7 +50,7 @@ let dv_mv = (v0 - vlo)*1000
 let dv_release_mv = (vhi - v1)*1000
 echo "dv_mv = $&dv_mv"
 echo "dv_release_mv = $&dv_release_mv"
-set filetype=ascii
+set filetype=binary
 write soa.raw
 * the waveforms for the datasheet, after soa.raw so that it keeps only the circuit's vectors
 let iout = v(vout)*v(nk)*iload_max/1.2

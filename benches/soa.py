@@ -193,8 +193,8 @@ def flatten(subckts, top, globals_):
 @dataclass
 class Plot:
     scale: str
-    values: dict  # variable name -> array over points
-    time: np.ndarray
+    values: dict  # variable name -> its column in data
+    data: np.ndarray  # points by variables; the scale is column 0
 
 
 def variable_key(name):
@@ -205,15 +205,62 @@ def variable_key(name):
 
 
 def parse_raw(path):
-    """[Plot] from an ngspice ASCII raw file."""
+    """[Plot] from an ngspice raw file, ASCII or binary."""
     # the scale is time, or the swept source of a .dc run
     path = Path(path)
+    try:
+        with path.open("rb") as stream:
+            first = stream.readline()
+            binary = any(line.strip().lower() == b"binary:" for line in _header_lines(stream, first))
+    except OSError as error:
+        raise SoaError(f"{path}: can't read: {error.strerror or error}") from None
+    return _parse_binary(path) if binary else _parse_ascii(path)
+
+
+def _header_lines(stream, first):
+    """The raw file's lines up to its 'Values:' or 'Binary:' line, as bytes."""
+    line = first
+    while line:
+        yield line
+        if line.strip().lower() in (b"values:", b"binary:"):
+            return
+        line = stream.readline()
+
+
+def _parse_binary(path):
+    """[Plot] of a binary raw file (one real plot), its values mapped from the file, not read."""
+    # A start-up run with the logic's clock writes near a gigabyte, so the values stay on disk
+    # and the judgement reads them in blocks of points.
+    with path.open("rb") as stream:
+        raw_lines = list(_header_lines(stream, stream.readline()))
+        offset = stream.tell()
+    try:
+        lines = [line.decode().rstrip("\r\n") for line in raw_lines]
+    except UnicodeDecodeError:
+        raise SoaError(f"{path}: the header is not text") from None
+    if not lines or lines[-1].strip().lower() != "binary:":
+        raise SoaError(f"{path}: no 'Binary:' line")
+    header, names = _parse_header(lines[:-1] + ["Values:"], 0, path)[:2]
+    count, points = int(header["no. variables"]), int(header["no. points"])
+    size = path.stat().st_size - offset
+    if size != points * count * 8:
+        raise SoaError(f"{path}: {size} bytes of values where {points} points of {count} doubles "
+                       f"need {points * count * 8}: cut short, more than one plot, or not real")
+    data = np.memmap(path, dtype="<f8", mode="r", offset=offset, shape=(points, count))
+    values = {}
+    for index, name in enumerate(names):
+        values.setdefault(variable_key(name), index)
+    return [Plot(variable_key(names[0]), values, data)]
+
+
+def _parse_ascii(path):
+    """[Plot] from an ngspice ASCII raw file."""
     try:
         text = path.read_text()
     except OSError as error:
         raise SoaError(f"{path}: can't read: {error.strerror or error}") from None
     except UnicodeDecodeError:
-        raise SoaError(f"{path}: not text (a binary raw file? the deck must set filetype=ascii)") from None
+        raise SoaError(f"{path}: neither text nor a binary raw file") from None
     lines = text.splitlines()
     plots, at = [], 0
     while at < len(lines):
@@ -227,8 +274,8 @@ def parse_raw(path):
     return plots
 
 
-def _parse_plot(lines, at, path):
-    """(Plot, next line) for the plot whose header starts at lines[at]."""
+def _parse_header(lines, at, path):
+    """(header, variable names, next line) of the plot whose header starts at lines[at]."""
     header = {}
     while at < len(lines) and lines[at].strip().lower() != "variables:":
         key, colon, value = lines[at].partition(":")
@@ -257,7 +304,13 @@ def _parse_plot(lines, at, path):
         at += 1
     if at >= len(lines) or lines[at].strip().lower() != "values:":
         raise SoaError(f"{path} line {at + 1}: expected 'Values:' (an ASCII raw file)")
-    at += 1
+    return header, names, at + 1
+
+
+def _parse_plot(lines, at, path):
+    """(Plot, next line) for the ASCII plot whose header starts at lines[at]."""
+    header, names, at = _parse_header(lines, at, path)
+    count, points = int(header["no. variables"]), int(header["no. points"])
     data = np.empty((points, count))
     for point in range(points):
         words = []
@@ -270,20 +323,21 @@ def _parse_plot(lines, at, path):
             data[point] = [float(word) for word in words[1:]]
         except ValueError:
             raise SoaError(f"{path} near line {at}: point {point} holds a word that is not a number") from None
-    if not np.all(np.isfinite(data)):
-        raise SoaError(f"{path}: a value is NaN or infinite")
     values = {}
-    for name, column in zip(names, data.T):
-        values.setdefault(variable_key(name), column)
-    return Plot(variable_key(names[0]), values, data[:, 0]), at
+    for index, name in enumerate(names):
+        values.setdefault(variable_key(name), index)
+    return Plot(variable_key(names[0]), values, data), at
 
 
 # judgement
 
-def voltage(plot, net, device):
-    """v(net) over the plot's points; ground is 0."""
+BLOCK = 4096  # points judged at a time
+
+
+def column(plot, net, device):
+    """The column of v(net) in the plot's data; None for ground."""
     if net == "0":
-        return np.zeros_like(plot.time)
+        return None
     if net not in plot.values:
         raise SoaError(f"device {device.path}: net {net} is not in the raw file (was the run saved with 'save all'?)")
     return plot.values[net]
@@ -293,13 +347,30 @@ def worst(devices, plots):
     """{'vgs': (value, device, scale, time), 'vds': ...}: the largest |VGS| and |VDS|."""
     found = {}
     for plot in plots:
-        for device in devices:
-            source = voltage(plot, device.nets["s"], device)
-            for key, terminal in (("vgs", "g"), ("vds", "d")):
-                swing = np.abs(voltage(plot, device.nets[terminal], device) - source)
-                index = int(np.argmax(swing))
-                if key not in found or swing[index] > found[key][0]:
-                    found[key] = (float(swing[index]), device.path, plot.scale, float(plot.time[index]))
+        # ground is a column of zeros after the data's own
+        ground = plot.data.shape[1]
+        index = {terminal: np.array([ground if (c := column(plot, device.nets[terminal], device)) is None else c
+                                     for device in devices])
+                 for terminal in "gds"}
+        for key, terminal in (("vgs", "g"), ("vds", "d")):
+            # per device, the largest swing and its first point, over blocks of points
+            largest = np.full(len(devices), -1.0)
+            at = np.zeros(len(devices), dtype=np.int64)
+            for first in range(0, plot.data.shape[0], BLOCK):
+                block = np.asarray(plot.data[first:first + BLOCK], dtype=float)
+                if not np.all(np.isfinite(block)):
+                    raise SoaError(f"a value is NaN or infinite in points {first} to {first + len(block) - 1}")
+                block = np.hstack([block, np.zeros((len(block), 1))])
+                swing = np.abs(block[:, index[terminal]] - block[:, index["s"]])
+                where = np.argmax(swing, axis=0)
+                peak = swing[where, np.arange(len(devices))]
+                better = peak > largest
+                largest[better] = peak[better]
+                at[better] = first + where[better]
+            device = int(np.argmax(largest))
+            if key not in found or largest[device] > found[key][0]:
+                found[key] = (float(largest[device]), devices[device].path, plot.scale,
+                              float(plot.data[at[device], 0]))
     return found
 
 
@@ -313,11 +384,14 @@ def report(found):
 
 
 def input_paths(argv, environ):
-    """(raw file, [netlists]) from the arguments, else from $SIGNOFF_DIR."""
+    """(raw file, [netlists], remove) from the arguments, else from $SIGNOFF_DIR."""
+    # --remove deletes the raw file once it has been judged: a start-up run's is near a gigabyte
+    remove = "--remove" in argv
+    argv = [word for word in argv if word != "--remove"]
     folder = Path(environ.get("SIGNOFF_DIR") or ".")
     raw = Path(argv[0]) if argv else folder / "soa.raw"
     netlists = [Path(word) for word in argv[1:]] or [folder / "run.sp", folder / "cells.spice"]
-    return raw, netlists
+    return raw, netlists, remove
 
 
 def measure(raw, netlists):
@@ -335,11 +409,14 @@ def measure(raw, netlists):
 def main(argv=None, environ=None):
     argv = sys.argv[1:] if argv is None else argv
     environ = os.environ if environ is None else environ
+    raw, netlists, remove = input_paths(argv, environ)
     try:
-        lines = measure(*input_paths(argv, environ))
+        lines = measure(raw, netlists)
     except SoaError as error:
         print(f"soa.py: {error}", file=sys.stderr)
         return 1
+    if remove:
+        raw.unlink()
     print("\n".join(lines))
     return 0
 

@@ -62,7 +62,7 @@ if vecmax(pg_high) > 0
   echo "pg_delay_us = $&pg_delay_us"
   echo "vout_pg_min_v = $&vout_pg_min_v"
 end
-set filetype=ascii
+set filetype=binary
 write soa.raw
 * the waveforms for the datasheet, after soa.raw so that it keeps only the circuit's vectors
 let iin = -i(vsup)

@@ -2,6 +2,7 @@
 
 import importlib.util
 import shutil
+import struct
 
 import pytest
 
@@ -140,6 +141,36 @@ def test_binary_raw_file_fails(run_script, tmp_path):
     assert done.stdout.strip() == ""
 
 
+def binary_copy(text, cut=0):
+    """The ASCII raw file's text as ngspice writes it with filetype=binary, less cut bytes."""
+    lines = text.splitlines()
+    values = next(i for i, line in enumerate(lines) if line.strip().lower() == "values:")
+    count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+    words = " ".join(lines[values + 1:]).split()
+    numbers = [float(word) for i, word in enumerate(words) if i % (count + 1)]
+    head = "\n".join(lines[:values] + ["Binary:"]) + "\n"
+    body = struct.pack(f"<{len(numbers)}d", *numbers)
+    return head.encode() + body[:len(body) - cut]
+
+
+@pytest.mark.parametrize("raw", [SECOND_FIRST, FIRST_SECOND], ids=["vgs_second_vds_first", "vgs_first_vds_second"])
+def test_binary_raw_file_reads_as_ascii(run_script, tmp_path, raw):
+    binary = tmp_path / "soa.raw"
+    binary.write_bytes(binary_copy(raw.read_text()))
+    from_ascii, from_binary = run_soa(run_script, raw), run_soa(run_script, binary)
+    assert from_binary.returncode == 0, from_binary.stderr
+    assert from_binary.stdout == from_ascii.stdout
+
+
+def test_binary_raw_file_cut_short_fails(run_script, tmp_path):
+    binary = tmp_path / "soa.raw"
+    binary.write_bytes(binary_copy(SECOND_FIRST.read_text(), cut=8))
+    done = run_soa(run_script, binary)
+    assert done.returncode != 0
+    assert done.stdout.strip() == ""
+    assert "cut short" in done.stderr
+
+
 def test_missing_raw_file_fails(run_script, tmp_path):
     done = run_soa(run_script, tmp_path / "soa.raw")
     assert done.returncode != 0
@@ -186,3 +217,17 @@ def test_control_block_and_dollar_comments_are_skipped(tmp_path):
                        ".control\nxbogus a b c d sg13_hv_pmos\n.endc\n")
     devices = soa.flatten(*soa.parse_netlists([netlist]))
     assert [device.path for device in devices] == ["xm"]
+
+
+def test_remove_deletes_the_raw_file_only_once_judged(run_script, tmp_path):
+    judged = tmp_path / "soa.raw"
+    shutil.copy(SECOND_FIRST, judged)
+    done = run_soa(run_script, "--remove", [judged, *NETLISTS])
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["soa_vds_max_v"] == pytest.approx(3.3)
+    assert not judged.exists()
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_text(spoil(SECOND_FIRST.read_text(), "nan"))
+    done = run_soa(run_script, "--remove", [garbled, *NETLISTS])
+    assert done.returncode != 0
+    assert garbled.exists()

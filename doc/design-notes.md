@@ -457,3 +457,15 @@ is the deck in benches/ that gave the figure, at the corner given.
   that; fill (without decaps) ahead of the detailed router; in OpenSTA the SDC
   after the first read of the parasitics, which are then read once more. Tracks
   follow the cells' own grid (0.48 by 3.78 um), which the platform's pitches miss.
+
+## 34. The start-up's safe-operating-area file outgrew the machine
+
+- Seen: with the logic in the start-up bench, each run's ASCII raw file for the
+  safe-operating-area check grew to 2.1 GB (2035 vectors, 45546 points for a 1 ms
+  ramp at tt), and benches/soa.py, reading it whole, was killed for lack of memory
+  with eight runs at a time.
+- Cause: the clock's edges multiply the time points (note 32), and `save all` keeps
+  the kit models' seven internal nodes a device, 1775 of the 2035 vectors.
+- Fix: the benches write the file in binary (a third of the size); soa.py maps its
+  values from disk and judges them in blocks of points, and removes the file once
+  judged.
