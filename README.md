@@ -203,7 +203,8 @@ phase_margin at tt, each loop (deg):
 - Stage 1 has a headroom hold, stage 2 an anti-windup clamp on out1, and the
   start-up has a hold with an out1 precharge (see above).
 - The divider draws 40 uA and Cm is 62 pF, for the phase margin over mismatch
-  and the inrush; the ground current is 77 uA at tt, 3.6 V.
+  and the inrush; the ground current is 77.7 uA at tt, 3.6 V, 0.8 uA of it the
+  power-good comparator's (iq and pgthresh benches at tt).
 - A discharge switch on VOUT and an overshoot comparator act outside regulation.
 - The flag's hysteresis comes from a second tap on the divider (pgr), chosen by the
   latch at the comparator's output, rather than a sub-unit switched in the divider
