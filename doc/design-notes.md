@@ -469,3 +469,16 @@ is the deck in benches/ that gave the figure, at the corner given.
 - Fix: the benches write the file in binary (a third of the size); soa.py maps its
   values from disk and judges them in blocks of points, and removes the file once
   judged.
+
+## 35. d_cosim: time reversals under a finer precision than the bridges' delay
+
+- Seen: the pgsag runs at ss_cold and ss_hot printed "Error: time reversal" from
+  the Icarus shim, 0.8 to 0.9 ns back, at the VIN fall and at pgok's fall, and the
+  runs were void.
+- Cause: the adc_bridge's 1 ns delay puts each input event up to 1 ns ahead of the
+  analog point that produced it; when the analog solver then rejects a step, it
+  goes back behind the time the logic has reached. The shim reports any step back
+  larger than the simulation's precision, which was 1 ps.
+- Fix: rtl/pgood.sv in whole nanoseconds (`timescale 1ns / 1ns`), the resolution
+  of the bridges themselves. pgsag at the four corners then ran without a reversal
+  and met its rows.
