@@ -401,8 +401,9 @@ four locked corners with the mismatch run (30 samples) where the row has one.
        VREF side. Below about 1.45 V it forces the latch not good and turns the
        level shift off, so pgok is low without VIN, bias or a working pair.
      - Rows pgthresh_vin_low_13 and pgthresh_vin_low_10 (limit 2 us): at worst
-       1.85 and 1.10 us (ff_hot). Rows pg_sag_fall and pg_powerdown in the pgsag
-       bench, every corner.
+       1.85 and 1.10 us (ff_hot). pgsag at every corner: pg is already low when
+       VOUT passes 1.092 V in the sag (pg_sag_fall 0 us, limit 5 us), and falls
+       at VIN = 1.387 V or above in the power-down (pg_powerdown, limit 1.3 V).
    * - L2
      - The current limit's window (45 to 150 mA) breaks start-up settling with
        2.7 uF and the inrush row.
