@@ -15,15 +15,18 @@ cout vout nesr {cout}
 resr nesr 0 {esr+1u}
 rload vout 0 {1.2/iload}
 
-* power-good logic: pgood.sv in Icarus, bridged at dvdd; 1 MHz clock through 100 Ohm,
-* reset released 5 us after dvdd
-vclk nclk 0 pulse(0 {dvdd} 0.5u 1n 1n 0.499u 1u)
-rclk nclk clk 100
+* power-good logic: pgood.sv in Icarus, bridged at dvdd, reset released 5 us after
+* dvdd. The 1 MHz clock (1 ns edges, first rise at 0.5 us) comes from a digital
+* oscillator straight into the logic: an analog clock's edges cut the analog time
+* step four times a microsecond
+vctl nctl 0 0.5
+aclk nctl clk_d clock
+.model clock d_osc cntl_array=[0 1] freq_array=[1meg 1meg] duty_cycle=0.5 init_phase=0 rise_delay=1n fall_delay=1n
 vrst rst_n 0 pwl(0 0 5u 0 5.001u {dvdd})
 .model pgin adc_bridge in_low={dvdd/2} in_high={dvdd/2}
 .model pgout dac_bridge out_low=0 out_high={dvdd}
 .model pgood d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/pgood.vvp"]
-apgin [clk rst_n pgok] [clk_d rst_n_d pgok_d] pgin
+apgin [rst_n pgok] [rst_n_d pgok_d] pgin
 apgood [clk_d rst_n_d pgok_d] [pg_d] pgood
 apgout [pg_d] [pg] pgout
 

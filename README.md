@@ -213,7 +213,12 @@ phase_margin at tt, each loop (deg):
   way up the tenth unit, at 1.105 V, the centre of the rising window (the design
   review, section "Review of the divider's second tap").
 - The flag's start-up rows come from the startup bench's runs rather than a bench
-  of their own: the runs are the same, and each costs a minute with the logic's clock.
+  of their own: the runs are the same.
+- The whole-circuit benches (startup, regulate, pgsag) clock the logic from a
+  digital oscillator (1 MHz, 1 ns edges) straight into it, not from an analog clock
+  through 100 Ohm bridged in: the analog clock's edges made each start-up run four
+  times slower and CI an hour and a half long, and the logic sees the same edges
+  (design notes, "The logic's clock put CI at an hour and a half").
 - The accuracy and dropout benches are slow transients rather than .dc sweeps:
   a .dc sweep's failed operating points fell back to a state with the soft start
   still charging.

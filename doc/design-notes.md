@@ -482,3 +482,18 @@ is the deck in benches/ that gave the figure, at the corner given.
 - Fix: rtl/pgood.sv in whole nanoseconds (`timescale 1ns / 1ns`), the resolution
   of the bridges themselves. pgsag at the four corners then ran without a reversal
   and met its rows.
+
+## 36. The logic's clock put CI at an hour and a half
+
+- Seen: the whole CI run with the flag took 96 minutes (5744 s) against 22 before
+  it; the startup bench's 48 runs took 190 minutes between them, eight at a time
+  (about 420 s for each 1 ms ramp, 130 s for the others).
+- Cause: the analog clock's 1 ns edges (note 32). One start-up run (tt, 0.3 uF,
+  30 mA, 1.6 V), alone on the machine: 66.9 s with the clock, 15.3 s with the logic
+  and no clock edges. A run with the logic also keeps a second core busy (the
+  shim's thread), so the start-up runs slowed the benches beside them.
+- Fix: the startup, regulate and pgsag benches take the clock from a digital
+  oscillator (d_osc, 1 MHz, 1 ns rise and fall delays, first rise at 0.5 us)
+  straight into the logic instead of bridging an analog one. The same run took
+  13.8 to 17.5 s, with the settling time within 0.07 us and pg's rise on the same
+  clock edge (73.502 against 73.504 us).
