@@ -9,7 +9,7 @@ SPEC       := build/signoff/kaudro/spec
 # every configuration in signoff/, less the included limits files
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim venv test pytest layout model logic rules signoff table readme pending clean crossings datasheet sweeps
+.PHONY: all sim venv test pytest layout pictures model logic rules signoff table readme pending clean crossings datasheet sweeps
 
 # the steps of test run in the order they are listed
 .NOTPARALLEL:
@@ -34,9 +34,17 @@ test: logic pytest layout rules signoff table pending
 pytest: venv logic
 	$(PYTHON) -m pytest -q tests
 
+# both drawn blocks, and the pass device's extraction (Magic, with the ESD diodes added)
 layout:
 	mkdir -p build/layout
 	$(PYTHON_EXE) layout/driver.py build/layout/driver.gds
+	$(PYTHON_EXE) layout/pass.py build/layout/pass.gds
+	$(PYTHON_EXE) layout/pass_extract.py build/layout/pass.gds build/layout/pass.spice
+
+# the committed pictures of both layouts, outside make test
+pictures: layout
+	$(PYTHON_EXE) layout/png.py build/layout/driver.gds doc/driver_layout.png
+	$(PYTHON_EXE) layout/png.py build/layout/pass.gds doc/pass_layout.png
 
 # the Verilog-A model, compiled for ngspice; the model bench loads it with pre_osdi
 model: build/model/kaudro.osdi
@@ -60,6 +68,7 @@ logic:
 # DRC in signoff judges them); it prints the worst of each and fails if it cannot run
 rules: venv layout
 	$(PYTHON) layout/rules.py build/layout/driver.gds
+	$(PYTHON) layout/rules.py build/layout/pass.gds
 
 # signoff runs the post scripts as python3, so the venv's comes first on PATH;
 # its last line is the verdict and it exits non-zero on SIGNOFF FAIL or ERROR

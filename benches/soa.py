@@ -1,4 +1,4 @@
-"""Largest |VGS| and |VDS| of the sg13_hv MOS devices over a transient saved as an ASCII raw file."""
+"""Largest |VGS| and |VDS| of the sg13_hv MOS devices over a transient saved as a raw file."""
 
 import math
 import os
@@ -352,6 +352,10 @@ def worst(devices, plots):
         index = {terminal: np.array([ground if (c := column(plot, device.nets[terminal], device)) is None else c
                                      for device in devices])
                  for terminal in "gds"}
+        # a MOS device is symmetric, and an extraction names its drain and source as it
+        # finds them: VGS is taken from the source as the device sees it, the higher
+        # of the two for a PMOS and the lower for an NMOS
+        pmos = np.array([device.model.endswith("pmos") for device in devices])
         for key, terminal in (("vgs", "g"), ("vds", "d")):
             # per device, the largest swing and its first point, over blocks of points
             largest = np.full(len(devices), -1.0)
@@ -361,7 +365,10 @@ def worst(devices, plots):
                 if not np.all(np.isfinite(block)):
                     raise SoaError(f"a value is NaN or infinite in points {first} to {first + len(block) - 1}")
                 block = np.hstack([block, np.zeros((len(block), 1))])
-                swing = np.abs(block[:, index[terminal]] - block[:, index["s"]])
+                drain, source = block[:, index["d"]], block[:, index["s"]]
+                if key == "vgs":
+                    source = np.where(pmos, np.maximum(drain, source), np.minimum(drain, source))
+                swing = np.abs(block[:, index[terminal]] - source)
                 where = np.argmax(swing, axis=0)
                 peak = swing[where, np.arange(len(devices))]
                 better = peak > largest

@@ -1,5 +1,8 @@
 * Kaudro pass device
-.subckt pass vin gate vout
-* 10 mm in 500 fingers of 20 um, as it will be drawn
-xmp vout gate vin vin sg13_hv_pmos w=10000u l=0.5u ng=500
+.subckt pass vin gate vout gnd
+* 10 mm in 50 fingers of 200 um, as drawn
+xmp vout gate vin vin sg13_hv_pmos w=10000u l=0.5u ng=50
+* VOUT's ESD diodes: to VIN and from GND
+xdvdd vin vout gnd diodevdd_2kv
+xdvss vin vout gnd diodevss_2kv
 .ends pass

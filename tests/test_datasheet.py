@@ -1,6 +1,7 @@
 """Tests of tools/datasheet.py on small run folders built here and the example records in tests/cases/records."""
 
 import importlib.util
+import json
 import math
 import shutil
 
@@ -41,8 +42,13 @@ def bench(run, name, where, cells=EXTRACTED_CELLS):
 
 def make_run(root, settle=(62.0, 98.3)):
     """A run folder as a whole signoff run leaves it, with two start-up points (settle times in us)."""
-    run = root / "run"
+    run = root / "build" / "signoff" / "kaudro"
     (run / "spec").mkdir(parents=True)
+    for cell, area in (("driver", 83730.57), ("pass", 90663.0)):
+        (run.parent / cell).mkdir()
+        (run.parent / cell / "report.json").write_text(json.dumps({"figures": {f"{cell}.area_um2": area}}))
+    (root / "build" / "layout").mkdir()
+    (root / "build" / "layout" / "pass_straps.txt").write_text("# straps\nstrap_drop_side_mv = 1.40\nstrap_drop_mv = 2.79\n")
     (run / "netlists").mkdir()
     for name in ["bias.schematic.spice", "divider.schematic.spice", "driver.spice", "pass.schematic.spice"]:
         (run / "netlists" / name).write_text("* netlist\n")
@@ -112,8 +118,21 @@ def test_whole_run_writes_every_plot(run_script, tmp_path):
         assert f"(datasheet/{name})" in text
         assert datasheet.plt.imread(picture).shape[:2] == (400, 600)
         assert picture.stat().st_size < 150_000
-    link = text.split("![Driver layout](")[1].split(")")[0]
-    assert (out.parent / link).resolve() == ROOT / "doc" / "driver_layout.png"
+    for title, picture in (("Driver layout", "driver_layout.png"), ("Pass device layout", "pass_layout.png")):
+        link = text.split(f"![{title}](")[1].split(")")[0]
+        assert (out.parent / link).resolve() == ROOT / "doc" / picture
+    assert "Its area is 83,731 um² (signoff's driver.area_um2" in text
+    assert "Its area is 90,663 um² (signoff's pass.area_um2" in text
+    assert "straps drop 2.79 mV at 30 mA and 125 C" in text
+
+
+def test_a_missing_area_is_named(run_script, tmp_path):
+    run = make_run(tmp_path)
+    (run.parent / "pass" / "report.json").unlink()
+    out = tmp_path / "datasheet.md"
+    done = run_datasheet(run_script, run, out)
+    assert done.returncode != 0
+    assert "the area of pass is not known" in out.read_text()
 
 
 def test_table_is_copied_as_written_under_the_run_name(run_script, tmp_path):

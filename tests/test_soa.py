@@ -37,7 +37,9 @@ def run_soa(run_script, raw, netlists=NETLISTS):
 
 @pytest.mark.parametrize("raw, vgs, vds, vgs_at, vds_at", [
     (SECOND_FIRST, 3.1, 3.3, "xdut.xb.xm at t = 2e-06", "xdut.xa.xm at t = 1e-06"),
-    (FIRST_SECOND, 3.5, 3.6, "xdut.xa.xm at t = 1e-06", "xdut.xb.xm at t = 2e-06"),
+    # xdut.xa.xm's labelled source (0.6 V) lies above its drain (0.5 V) at 1 us: the NMOS's
+    # source is the lower, so |VGS| = |-2.9 - 0.5|
+    (FIRST_SECOND, 3.4, 3.6, "xdut.xa.xm at t = 1e-06", "xdut.xb.xm at t = 2e-06"),
 ], ids=["vgs_second_vds_first", "vgs_first_vds_second"])
 def test_worst_device_and_time(run_script, raw, vgs, vds, vgs_at, vds_at):
     done = run_soa(run_script, raw)
@@ -231,3 +233,24 @@ def test_remove_deletes_the_raw_file_only_once_judged(run_script, tmp_path):
     done = run_soa(run_script, "--remove", [garbled, *NETLISTS])
     assert done.returncode != 0
     assert garbled.exists()
+
+
+@pytest.mark.parametrize("model, order", [("sg13_hv_pmos", "dgs"), ("sg13_hv_pmos", "sgd"),
+                                          ("sg13_hv_nmos", "dgs"), ("sg13_hv_nmos", "sgd")])
+def test_vgs_is_taken_from_the_source_the_device_sees(model, order):
+    """An extraction names drain and source as it finds them: either order gives one figure."""
+    soa = load_soa()
+    import numpy as np
+    # columns: time, vin, gate, vout; a PMOS from vin to vout, an NMOS from vout to vin
+    data = np.array([[0.0, 3.6, 3.6, 0.0], [1e-6, 3.6, 0.5, 1.2]])
+    plot = soa.Plot("time", {"time": 0, "vin": 1, "gate": 2, "vout": 3}, data)
+    high, low = ("vin", "vout") if model.endswith("pmos") else ("vout", "vin")
+    terminals = {"d": low, "g": "gate", "s": high} if model.endswith("pmos") else {"d": high, "g": "gate", "s": low}
+    if order == "sgd":
+        terminals["d"], terminals["s"] = terminals["s"], terminals["d"]
+    device = soa.Device("xm", model, {**terminals, "b": "vin"})
+    found = soa.worst([device], [plot])
+    # PMOS: from vin, 3.1 V at 1 us; NMOS: from the lower of vout and vin, 3.6 V at 0
+    expected = 3.1 if model.endswith("pmos") else 3.6
+    assert found["vgs"][0] == pytest.approx(expected)
+    assert found["vds"][0] == pytest.approx(3.6)

@@ -25,7 +25,14 @@ from table import TableError, finite, margins_table, read_spec_table, read_value
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "kaudro.limits.toml"
-LAYOUT_PICTURE = ROOT / "doc" / "driver_layout.png"
+# the drawn blocks: cell, title, picture, words
+LAYOUTS = [
+    ("driver", "Driver layout", ROOT / "doc" / "driver_layout.png",
+     "The drawn driver core (stages 1 to 3 and Cm) from layout/driver.py"),
+    ("pass", "Pass device layout", ROOT / "doc" / "pass_layout.png",
+     "The pass device with its bond pads (GND, VIN and VOUT from the left) and VOUT's ESD diodes under "
+     "the VOUT spine, from layout/pass.py"),
+]
 
 RECORD_COLUMNS = {
     "psrr_model.csv": ["corner", "iload_a", "vin_v", "cout_f", "freq_hz", "psrr_db"],
@@ -498,17 +505,51 @@ def dropout_plot(run, path):
             f"{run_words(run, one_view(runs))}.")
 
 
-def layout_picture(out):
-    """The caption of the drawn core's picture, which the datasheet shows where it stands."""
+def cell_area(run, cell):
+    """(area in um², commit) from signoff's run of signoff/CELL.toml beside the whole run."""
+    folder = run.folder.parent / cell
+    report = folder / "report.json"
+    if not report.is_file():
+        raise DatasheetError(f"{report}: missing, so the area of {cell} is not known "
+                             f"(a whole signoff run of signoff/{cell}.toml leaves it)")
     try:
-        plt.imread(LAYOUT_PICTURE)
+        area = float(json.loads(read_text(report))["figures"][f"{cell}.area_um2"])
+    except (ValueError, KeyError, TypeError):
+        raise DatasheetError(f"{report}: no figure {cell}.area_um2") from None
+    return area, run_commit(folder)
+
+
+def strap_drop(run):
+    """The pass device's strap drop (mV) as layout/pass.py wrote it beside the GDS of the run's clone."""
+    path = run.folder.parent.parent / "layout" / "pass_straps.txt"
+    for line in read_text(path).splitlines():
+        name, _, value = line.partition("=")
+        if name.strip() == "strap_drop_mv":
+            try:
+                return float(value)
+            except ValueError:
+                break
+    raise DatasheetError(f"{path}: no figure strap_drop_mv")
+
+
+def layout_picture(out, run, cell, picture, words):
+    """The link and caption of a drawn block's picture, with its area from signoff's run."""
+    try:
+        plt.imread(picture)
     except (OSError, ValueError, SyntaxError) as error:
-        raise DatasheetError(f"{LAYOUT_PICTURE}: can't read: {error}") from None
-    code, out_text = git(ROOT, "log", "-1", "--format=%h", "--", str(LAYOUT_PICTURE.relative_to(ROOT)))
+        raise DatasheetError(f"{picture}: can't read: {error}") from None
+    code, out_text = git(ROOT, "log", "-1", "--format=%h", "--", str(picture.relative_to(ROOT)))
     commit = out_text.decode().strip() if code == 0 and out_text.strip() else "unknown (not committed)"
-    link = Path(os.path.relpath(LAYOUT_PICTURE, Path(out).resolve().parent)).as_posix()
-    return link, ("The drawn driver core (stages 1 to 3 and Cm) from layout/driver.py, pictured by "
-                  f"layout/png.py at commit {commit}, from the drawn layout.")
+    link = Path(os.path.relpath(picture, Path(out).resolve().parent)).as_posix()
+    area, area_commit = cell_area(run, cell)
+    caption = (f"{words}, pictured by layout/png.py at commit {commit}, from the drawn layout. Its area is "
+               f"{area:,.0f} um² (signoff's {cell}.area_um2 in its run of signoff/{cell}.toml at commit "
+               f"{area_commit}, beside the sign-off run above).")
+    if cell == "pass":
+        caption += (f" The source and drain straps drop {strap_drop(run):.2f} mV at 30 mA and 125 C from the pads "
+                    "to the farthest finger, VIN and VOUT together: layout/pass.py's figure from its drawn widths "
+                    "and the kit's sheet resistances, since the extraction holds capacitance only.")
+    return link, caption
 
 
 # the document
@@ -592,7 +633,7 @@ def document(run, parts, items=None):
         "\n".join(f"- {key}: {reason}" for key, reason in items),
         "## Plots",
         "Each caption names the run or the sweep record behind its plot and its view: the model, the "
-        "schematic, or the driver extracted from its layout with the other blocks from schematic.",
+        "schematic, or the blocks extracted from their layouts with the others from schematic.",
     ]
     for part in parts:
         sections.append(f"### {part.title}")
@@ -666,11 +707,12 @@ def build(run_folder, records, out, name=None):
                 parts.append(Part("Load step on the model", loadstep_table(records), None))
             except DatasheetError as error:
                 failed("Load step on the model", error)
-    try:
-        link, caption = layout_picture(out)
-        parts.append(Part("Driver layout", caption, link))
-    except DatasheetError as error:
-        failed("Driver layout", error)
+    for cell, title, picture, words in LAYOUTS:
+        try:
+            link, caption = layout_picture(out, run, cell, picture, words)
+            parts.append(Part(title, caption, link))
+        except DatasheetError as error:
+            failed(title, error)
 
     out.write_text(document(run, parts))
     return failures

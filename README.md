@@ -40,9 +40,30 @@ example on an exit from dropout), stage 3 is turned off and out1 is driven back 
 its working level.
 
 The driver core (stages 1 to 3 and Cm) is drawn by layout/driver.py and signed
-off in signoff/driver.toml. Every row of signoff/kaudro.toml is simulated with the
-driver extracted from that layout and the bias, pass device and divider from their
+off in signoff/driver.toml; the pass device with its bond pads is drawn by
+layout/pass.py and signed off in signoff/pass.toml. Every row of
+signoff/kaudro.toml is simulated with the driver and the pass device extracted from
+those layouts and the bias, divider and power-good comparator from their
 schematics.
+
+The pass device is 50 fingers of 200 um at L = 0.5 um, in five groups of ten with
+an n-well tie between the groups, each gate contacted at both ends by a Metal1 ring.
+Source and drain bands alternate up the fingers every 12.5 um, each stacked from
+Metal2 to TopMetal2; on TopMetal2 they are the teeth of two combs whose 29 um
+spines (TopMetal1 under TopMetal2) run down to the VIN and VOUT pads. An n-well ring
+on VIN and a p+ ring on GND surround the device, and three of the kit's bond pads
+(GND, VIN, VOUT) lie in a row below it. VOUT carries the kit's ESD diodes,
+diodevdd_2kv to VIN and diodevss_2kv from GND, under its spine. VIN has no clamp to
+GND: the kit's clamps, nmoscl_2 and nmoscl_4, are built from its 1.2 V thin-oxide
+NMOS (their models are in the kit's low-voltage MOS library), which 3.6 V would
+overstress, and the kit has no clamp for its 3.3 V devices. The divider's top
+connects to VOUT at its pad: a Metal3 line leaves the pad on its far side and
+ends at the cell's upper edge, where the divider meets it, so the drop in the drain
+strap stays inside the loop. The extraction holds capacitance only, so
+layout/pass.py prints the straps' drop from its drawn widths and the kit's sheet
+resistances at 125 C: 2.79 mV at 30 mA from the pads to the farthest finger,
+VIN and VOUT together, and 5.2 mA/um on the spines at 150 mA against the kit's
+16 mA/um halved for 125 C.
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -103,10 +124,10 @@ comes signoff's own table of the run (spec/table.md), copied as signoff wrote it
 with the status and the view of every row, and then the lowest phase margin of each
 loop over every corner and setting (from spec/values.csv); the margins at tt at
 every load, output capacitor and ESR are in the datasheet. In that run the driver
-core is extracted from its layout and the other blocks are simulated from their
-schematics; the model row compares the Verilog-A model with those transistors.
-Signoff's status column says "on the schematic" for every row of this
-configuration, including those run on the extracted driver. Rows that are not met
+core and the pass device are extracted from their layouts and the other blocks are
+simulated from their schematics; the model row compares the Verilog-A model with
+those transistors. Signoff's status column says "on the schematic" for every row of
+this configuration, including those run on the extracted driver and pass device. Rows that are not met
 stand in signoff/pending with their reason. The [datasheet](doc/datasheet.md)
 shows the same table with the main curves.
 
@@ -231,8 +252,8 @@ phase_margin at tt, each loop (deg):
   corner (`signoff sim signoff/kaudro.toml regulate --corner tt`).
 - `make test`: the test command, and the only other one a new clone needs. It
   sets itself up on its first run (a venv in build/venv with numpy, scipy, pytest,
-  matplotlib and klayout). It then runs the pytest suite, draws the driver's
-  layout (`make layout`), runs `signoff run` on every configuration in signoff/
+  matplotlib and klayout). It then runs the pytest suite, draws both layouts
+  (`make layout`), runs `signoff run` on every configuration in signoff/
   (the benches at every corner, with the mismatch runs), writes the table of
   results to build/results.md and prints signoff/pending. The pytest suite comes
   first because it takes about a minute and catches a broken bench or script before
@@ -242,8 +263,13 @@ phase_margin at tt, each loop (deg):
   ngspice's d_cosim, and its two testbenches; `make test` runs it before pytest.
 - `make model`: OpenVAF compiles model/kaudro.va into build/model/kaudro.osdi, which
   the model bench loads; `make signoff` builds it first.
-- `make layout`: layout/driver.py writes build/layout/driver.gds, run with the
-  Python named by PYTHON_EXE (/opt/eda/bin/python unless set).
+- `make layout`: layout/driver.py and layout/pass.py write build/layout/driver.gds
+  and build/layout/pass.gds (with build/layout/pass_straps.txt, the straps' drop and
+  current densities), run with the Python named by PYTHON_EXE (/opt/eda/bin/python
+  unless set); layout/pass_extract.py then writes the pass cell's extraction,
+  build/layout/pass.spice.
+- `make pictures`: the committed pictures of both layouts, doc/driver_layout.png and
+  doc/pass_layout.png (layout/png.py), outside `make test`.
 - `make readme`: after a whole run, rewrites the results block above.
 - `make datasheet`: after a whole run and `make sweeps`, writes doc/datasheet.md
   and its plots in doc/datasheet/ from build/signoff/kaudro and the sweep records
@@ -263,7 +289,7 @@ phase_margin at tt, each loop (deg):
   specification's ranges (outside CI, about ten minutes) and writes the record
   doc/crossings.md, which names its commit and what failed.
 - `bash .ci/run`: what CI runs. It installs make and python3-venv if they are
-  missing, checks for ngspice, OpenVAF, signoff, Icarus, the OpenROAD tools, the
+  missing, checks for ngspice, OpenVAF, signoff, Icarus, the OpenROAD tools, Magic, the
   kit and the stock flow, then runs `make test`.
 
 ## Required tools
@@ -276,6 +302,8 @@ phase_margin at tt, each loop (deg):
 - OpenVAF, for the Verilog-A model.
 - Icarus Verilog 13 (iverilog, vvp) with ngspice's d_cosim shim (ivlng), for the
   power-good logic.
+- Magic with the kit's technology, for the pass cell's extraction
+  (layout/pass_extract.py).
 - OpenROAD-flow-scripts under `$FLOW_HOME` with its ihp-sg13g2 platform, and
   OpenROAD, OpenSTA (sta), Yosys and KLayout on PATH, for the flow bench.
 - python3 with venv and pip; `make test` installs the Python packages itself.
@@ -303,10 +331,15 @@ phase_margin at tt, each loop (deg):
   fit, and the comparison with the transistors).
 - signoff/: kaudro.limits.toml (an equal copy of the locked limits),
   kaudro.toml (cells, benches, the project's own rows), driver.toml (the drawn
-  driver: DRC, LVS, extraction and its input offset), pending.
+  driver: DRC, LVS, extraction and its input offset), pass.toml (the drawn pass
+  device: DRC, LVS, extraction and its current at the dropout's operating point,
+  benches/passdrive.sp), pending.
 - layout/: driver.py (the driver core's layout, drawn from the kit's PCells and
-  wired by hand), rules.py (the specification's two kit rules measured on a GDS:
-  LU.b and the space beside wide metal), png.py (doc/driver_layout.png).
+  wired by hand), pass.py (the pass device with its pads and ESD diodes, likewise),
+  pass_extract.py (the pass cell's extraction: Magic's transistors and capacitance
+  with the ESD diodes, which Magic does not know, added on their matched nets),
+  rules.py (the specification's two kit rules measured on a GDS: LU.b and the space
+  beside wide metal), png.py (doc/driver_layout.png, doc/pass_layout.png).
 - tools/table.py: the README's results block from a run's spec folder.
   tools/datasheet.py: doc/datasheet.md and its plots.
   tools/crossings.py and crossings.toml: the crossings run.

@@ -497,3 +497,44 @@ is the deck in benches/ that gave the figure, at the corner given.
   straight into the logic instead of bridging an analog one. The same run took
   13.8 to 17.5 s, with the settling time within 0.07 us and pg's rise on the same
   clock edge (73.502 against 73.504 us).
+
+## 37. Magic has no ESD devices
+
+- Seen: signoff's extraction of the pass cell stopped at its diodevdd_2kv and
+  diodevss_2kv and asked for the project's own netlist.
+- Cause: Magic's IHP technology knows no ESD device and sees the diodes' layers as
+  wiring; the kit's KLayout LVS deck, which signoff uses for this cell, knows them.
+- Fix: layout/pass_extract.py runs Magic on the flattened cell for the transistors and
+  the wiring capacitance, and adds the two diodes on the nets that the LVS matches
+  them to. signoff's pex check compares its capacitance with Magic's.
+
+## 38. The pass device's first drawing
+
+- Seen: the first DRC run failed Slt.c on TopMetal1 and TopMetal2 (40 um spines),
+  M3.b at a strap that met an octagonal pad on its bevel, TV2.a and TV2.b where two
+  TopVia2 grids overlapped over the ESD diodes, and Pad.fR at the spines' exits; LVS
+  found VIN shorted to GND.
+- Cause: metal wider than 30 um needs slits; a strap must leave a pad on a flat side;
+  the diodes' PAD stacks and VOUT's spine each drew their own TopVia2; and
+  diodevss_2kv has its rings the other way round from diodevdd_2kv (its outer ring is
+  the n-well tie on VDD), so one Metal1 bridge to the p+ ring joined VIN to GND.
+- Fix: 29 um spines on TopMetal1 and TopMetal2 (1.4 mV at 30 mA and 125 C from each
+  pad to the farthest finger, the script's figure), straps on the pads' flat sides,
+  the diodes' stacks stopped at TopMetal1 under the spine's cuts, and each diode's
+  rings wired by its own pins.
+
+## 39. The extracted pass device read 3.6 V of VGS
+
+- Seen: with the pass device extracted, soa_vgs_startup read 3.599 V at ss_hot,
+  3.6 V (limit 3.3 V), on xpass.x0; the schematic's device read 0 V at the same
+  time.
+- Cause: Magic names a finger's drain and source as it finds them, and 25 of the
+  50 fingers came out with their source on VOUT, so benches/soa.py took the gate
+  against VOUT, which is the drain. The driver's extraction had done the same: the
+  2.85 V of the last run at ss_hot was MPQ2's gate against out1, its drain.
+- Fix: soa.py takes VGS from the source as the device sees it, the higher of drain
+  and source for a PMOS and the lower for an NMOS, so that a figure no longer
+  depends on how an extraction names the two. soa_vgs_startup at ss_hot became
+  2.42 V (xbias.xmni). The row bounds VGS as the plan states it; the voltage from
+  gate to drain, which reaches VIN across the pass device at the start of a
+  start-up, is not judged by it, on the schematic as before.
