@@ -32,7 +32,8 @@ apgout [pg_d] [pg] pgout
 
 .control
 save v(vin) v(vout) v(pgok) v(pg) v(dvdd) i(vsup)
-tran 50n 580u 0 200n
+* steps of at most 100 ns: the logic's precision, so a rejected step is no time reversal
+tran 50n 580u 0 100n
 let half = v(dvdd)[0]/2
 let pg_high = v(pg) gt half
 

@@ -32,7 +32,8 @@ apgood [clk_d rst_n_d pgok_d] [pg_d] pgood
 apgout [pg_d] [pg] pgout
 .control
 save v(vout) v(pg) v(dvdd)
-tran 100n 300u 0 200n
+* steps of at most 100 ns: the logic's precision, so a rejected step is no time reversal
+tran 100n 300u 0 100n
 meas tran vout_v avg v(vout) from=200u to=300u
 meas tran vmax max v(vout) from=200u to=300u
 meas tran vmin min v(vout) from=200u to=300u

@@ -18,9 +18,8 @@ resr nesr 0 {esr+1u}
 .if (iload > 0)
 rload vout 0 {1.2/iload}
 .endif
-* the run's length and largest step for the control block
+* the run's length for the control block
 .csparam tstop = {tramp + 400u}
-.csparam tmax = {200n + tramp/2000}
 
 * power-good logic: pgood.sv in Icarus, bridged at dvdd, reset released 5 us after
 * dvdd. The 1 MHz clock (1 ns edges, first rise at 0.5 us) comes from a digital
@@ -41,7 +40,8 @@ apgout [pg_d] [pg] pgout
 save all
 * run 400 us past the end of the ramp; one analysis only, because the logic's
 * Icarus simulation cannot be restarted once an operating point has run it
-tran 50n $&tstop 0 $&tmax
+* steps of at most 100 ns: the logic's precision, so a rejected step is no time reversal
+tran 50n $&tstop 0 100n
 let bad = abs(v(vout) - 1.2) gt 0.024
 let t_settle_us = vecmax(time*bad)*1e6
 let vout_peak_v = vecmax(v(vout))

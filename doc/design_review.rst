@@ -375,9 +375,9 @@ Review of the later round
 The plan of the later round was read by one reviewer with the specification, the
 plan, the locked limits and the netlists of commit 0505793. Findings L1 and L5 were
 shown by short ngspice runs on that circuit with the extracted driver, the others by
-arithmetic on the plan's own figures. The power-good flag answers L1, L3 and L4; L2
-belongs to the current limit and L5 to the pass device's layout, neither built yet,
-and both stand in signoff/pending. The figures in the last column come from
+arithmetic on the plan's own figures. The power-good flag answers L1, L3 and L4, and
+the pass device's layout answers L5. L2 belongs to the current limit, which is not
+built yet and stands in signoff/pending. The figures in the last column come from
 ``signoff sim`` runs of the named bench on the schematic of bias, divider and pgcomp
 (pgthresh) or on the whole circuit with the driver extracted (startup, pgsag), at the
 four locked corners with the mismatch run (30 samples) where the row has one.
@@ -434,8 +434,13 @@ four locked corners with the mismatch run (30 samples) where the row has one.
      - Extraction gives each of the pass device's 500 fingers an instance, and a
        whole-circuit run becomes five times slower.
      - medium
-     - None yet: the pass device is not drawn.
-     - Listed in signoff/pending under pass-layout.
+     - The pass device drawn in 50 fingers of 200 um (layout/pass.py), with the
+       schematic's ng = 50; its extraction holds 50 instances.
+     - One start-up run alone on the machine (tt, 0.3 uF, 30 mA, 1.6 V, digital
+       clock): 13.8 to 17.5 s with the schematic's single ng = 500 instance, 19.9 s
+       with the 50 extracted fingers, with the same settling time (70.27 against
+       70.28 us). Every row of the CI run at commit 135b947 ran with the pass
+       device extracted; that run took CI2TIME s.
 
 Review of the divider's second tap
 ----------------------------------
@@ -480,3 +485,75 @@ found.
        one tail, and the latch chooses which output may pull the good node down.
      - Rows pgthresh_rising, pgthresh_falling and pgthresh_hysteresis.
 
+
+Review of the current limit's first cut
+---------------------------------------
+
+The first cut of the current limit was read before it was built into the project,
+by a reading of the specification, the plan and the concrete netlist alone. In that
+cut a sense PMOS of 10 um (1/1000 of the pass device, gate on the gate, source on
+VIN) feeds an rppd of about 7.6 kOhm (2 um by 58 um), and an NMOS of 4 um by 1 um
+on that node pulls out2 down. Its limit spans 86.7 to 104 mA at the four locked
+corners, VIN 1.6 and 3.6 V, with VOUT held at 0 and 1.0 V (schematic, our own
+decks). The reviewer ran short transients of that circuit on the schematic at the
+locked corners and at two crossings (ss, bcs, -40 C and ff, wcs, 125 C). None of
+the three faults is fixed yet, and the current limit stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 30 29
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - run or test
+   * - C1
+     - At ss, bcs, -40 C, VIN 3.6 V in 10 us, 2.7 uF and no load, the limit holds
+       126.5 mA until VOUT reaches 1.2 V. VOUT then overshoots to 1.257 V, and
+       the release detector turns the pass device off and lets VOUT fall to
+       1.154 V. It settles only at 160.9 us, against 100 us. Without the limit,
+       the same run settles in 44.1 us.
+     - high
+     - Not fixed yet. The fix to try is to hold the soft-start ramp while the
+       limit conducts, so that the reference cannot run ahead of VOUT.
+     - Start-up at that crossing with and without a 40 Ohm load, then the
+       crossings run.
+   * - C2
+     - The limit's own loop is underdamped. A 2 uA step into the sense node
+       (VOUT at 0 V) overshoots by 47 to 54 % and rings at 15 to 40 MHz at tt,
+       ss, bcs, -40 C and ff, wcs, 125 C. A short at 0.3 uF with 40 Ohm,
+       ff, wcs, 125 C, rings +16.8 % and -11.7 % about 78.3 mA.
+     - medium
+     - Not fixed yet. The fix to try is a dominant pole in the limit's loop (a
+       capacitor across the sense resistor or on out2), sized for 60 degrees.
+     - The short-circuit transient at 0.3 and 2.7 uF, and a broken-loop run of
+       the limit's loop gain at the corners and crossings.
+   * - C3
+     - At ss, bcs, -40 C the limit sits at 126.6 mA (3.6 V) and 127.2 mA (1.6 V)
+       with VOUT at 0 V. Ten mismatch seeds at 3.6 V give a mean of 127.4 mA and
+       a sigma of 1.52 mA (up to 129.6 mA), so the mean plus three sigma is
+       131.9 mA, against 130 mA.
+     - medium
+     - Not fixed yet. The low side has room (72.3 mA at ff, wcs, 125 C, 1.6 V,
+       VOUT 1.1 V), so the resistor can be shortened a little, or the sense and
+       pull-down devices enlarged to halve the sigma.
+     - The ilimit rows over the mismatch run, and both crossings at VOUT 0, 1.0
+       and 1.1 V.
+
+These held in the same runs. At 30 mA and VIN 1.6 V the sense node sits at 0.27 to
+0.28 V, well under the pull-down's 0.77 to 0.83 V, so the limit does not act in
+regulation, and the dropout at 30 mA did not move (164 mV at ss, -40 C with and
+without the limit). The no-load ground current at tt, 3.6 V read 77.90 uA with and
+without the limit (the sense device carries about 46 nA). After a short is
+released, VOUT peaks at 1.273 to 1.281 V with 2.7 uF and 1.200 V with 0.3 uF. At
+ff, wcs, 125 C with 2.7 uF and 40 Ohm the start-up settles in 71.0 to 73.9 us with
+the limit at 76 mA, against 101.8 us without it. The inrush at ss, bcs, -40 C stays
+at 126.5 mA. The reviewer did not run the dropout at tt and ff_hot, a broken-loop
+run of the limit's loop, mismatch seeds at the window's low edge, or any row of
+the psrr, stability, noise and load-step benches with the sense device added.
+
+One observation lies outside the limit: with VOUT held at 1.176 V through 0.1 Ohm
+from power-up (ff, wcs, 125 C, 1.6 V), the regulator stayed off with its gate at
+VIN, with the limit and without it. It has not been looked into yet; it also means
+that the limit cannot be measured with VOUT held just under 1.2 V.

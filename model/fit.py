@@ -365,11 +365,14 @@ def run_ngspice(folder, name, text):
     """Write the deck, run it in folder and return its log; FitError on any ngspice error."""
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
+    notes = folder / f"{name}.err"
     deck.write_text(text)
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    # stderr apart: ngspice's notes there can land in the middle of an echoed line
+    with open(log, "w") as out, open(notes, "w") as err:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=err)
     output = log.read_text(errors="replace")
-    errors = [line.strip() for line in output.splitlines() if ERROR_LINE.search(line)]
+    both = output + notes.read_text(errors="replace")
+    errors = [line.strip() for line in both.splitlines() if ERROR_LINE.search(line)]
     if done.returncode != 0 or errors:
         shown = "; ".join(errors[:3]) or f"exit status {done.returncode}"
         raise FitError(f"{name}: ngspice failed ({shown}); see {log}")

@@ -1,8 +1,8 @@
 // Kaudro power-good deglitch
-// whole nanoseconds: in ngspice the bridges' 1 ns delay lets the logic run up to 1 ns
-// ahead of an analog step that may still be rejected, which a finer precision reports
-// as a time reversal
-`timescale 1ns / 1ns
+// 100 ns precision: in ngspice the logic can run up to one analog step ahead of a
+// step that is then rejected, and the benches cap the step at 100 ns, so a finer
+// precision would report a time reversal
+`timescale 1us / 100ns
 
 // The flag rises once the comparator's pgok has been high for 16 consecutive
 // samples of the always-on clock, and falls as soon as pgok or rst_n goes low,

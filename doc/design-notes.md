@@ -538,3 +538,40 @@ is the deck in benches/ that gave the figure, at the corner given.
   2.42 V (xbias.xmni). The row bounds VGS as the plan states it; the voltage from
   gate to drain, which reaches VIN across the pass device at the start of a
   start-up, is not judged by it, on the schematic as before.
+
+## 40. The digital clock reopened the time reversals
+
+- Seen: in the CI run at commit 135b947, one start-up run of 48 (ss_cold, no load,
+  1 ms ramp to 3.6 V) stopped at "time reversal (0.0004345->0.0004339582642) in
+  Icarus Shim VPI", 0.54 us back.
+- Cause: the digital clock's edges are events of their own, so the logic ran to a
+  clock edge at the end of an analog step of up to 700 ns, which was then rejected.
+  With the analog clock every step near an edge was under a nanosecond, inside the
+  logic's 1 ns precision (note 35).
+- Fix: the whole-circuit benches with the logic cap the analog step at 100 ns, and
+  rtl/pgood.sv runs at 100 ns precision (`timescale 1us / 100ns), so a rejected step
+  is never a reversal larger than the precision. The start-up at ss_cold then ran
+  all 12 of its runs, the failing one included, in 4.2 minutes beside a CI run.
+
+## 41. ngspice's notes inside an echoed line
+
+- Seen: in the same CI run the model bench at ss_hot stopped at "garbled line in
+  the log: 'point 1_5Note: Starting dynamic gmin stepping'".
+- Cause: model/fit.py sent ngspice's stdout and stderr into one file; the notes
+  come on stderr, unbuffered, and one landed between an echo's first word and its
+  numbers.
+- Fix: fit.py keeps stderr in a file of its own (NAME.err), reads the figures from
+  stdout alone and looks for errors in both.
+
+## 42. The current limit's resistor
+
+- Seen: in the first cut of the current limit (a 10 um sense PMOS into a resistor,
+  an NMOS on out2 that turns on at its threshold), an rhigh of 6.5 kOhm gave 80 to
+  164 mA over the four locked corners, VIN 1.6 and 3.6 V and VOUT held at 0 and
+  1.0 V, against a window of 65 to 130 mA (schematic, our own decks).
+- Cause: rhigh's spread (1020 to 1700 Ohm/sq over the corners) and its -2300 ppm/K
+  move it twice as far as the NMOS threshold moves, so at ff, bcs, 125 C the
+  resistor fell further than the threshold and the limit rose to 164 mA.
+- Fix: an rppd of about 7.6 kOhm (234 to 286 Ohm/sq, +170 ppm/K): 86.7 to 104 mA
+  over the same runs. The cut is not in the product yet; its review found three
+  faults (design review, "Review of the current limit's first cut").
