@@ -439,8 +439,8 @@ four locked corners with the mismatch run (30 samples) where the row has one.
      - One start-up run alone on the machine (tt, 0.3 uF, 30 mA, 1.6 V, digital
        clock): 13.8 to 17.5 s with the schematic's single ng = 500 instance, 19.9 s
        with the 50 extracted fingers, with the same settling time (70.27 against
-       70.28 us). Every row of the CI run at commit 135b947 ran with the pass
-       device extracted; that run took CI2TIME s.
+       70.28 us). Since commit 135b947 every whole-circuit row runs with the pass
+       device extracted.
 
 Review of the divider's second tap
 ----------------------------------

@@ -691,10 +691,11 @@ def test_startup_writes_its_waveforms(tmp_path):
     assert waves["time"][-1] == pytest.approx(410e-6)
     # the stand-in's pgok rises with VOUT, when VIN passes 1 V (3.03 us); rst_n lets go at 5 us,
     # the synchroniser passes the release at the clock's edges at 5.5 and 6.5 us, and the 16th
-    # good sample is the edge at 22.5 us; the bridges add about 2 ns
+    # good sample is the edge at 22.5 us; the bridges add about 2 ns. pgok's first point
+    # above half may come up to one step late, and the run's steps are at most 100 ns
     pgok_up = waves["time"][np.argmax(waves["v(pgok)"] > 0.6)]
     pg_up = waves["time"][np.argmax(waves["v(pg)"] > 0.6)]
-    assert pgok_up == pytest.approx(10e-6 / 3.3, abs=20e-9)
+    assert pgok_up == pytest.approx(10e-6 / 3.3 + 50e-9, abs=50e-9)
     assert pg_up == pytest.approx(22.5e-6, abs=10e-9)
     assert waves["v(pg)"][0] == pytest.approx(0, abs=1e-6)
     assert waves["v(pgok)"][-1] == pytest.approx(1.2, abs=1e-6)
