@@ -63,7 +63,9 @@ strap stays inside the loop. The extraction holds capacitance only, so
 layout/pass.py prints the straps' drop from its drawn widths and the kit's sheet
 resistances at 125 C: 2.79 mV at 30 mA from the pads to the farthest finger,
 VIN and VOUT together, and 5.2 mA/um on the spines at 150 mA against the kit's
-16 mA/um halved for 125 C.
+16 mA/um halved for 125 C. The driver core covers 83,731 um² and the pass device
+with its pads 90,663 um² (signoff's driver.area_um2 and pass.area_um2, from the
+drawn layouts, in the CI run whose results follow).
 
 | Pin | Direction | Function |
 |---|---|---|
