@@ -575,3 +575,14 @@ is the deck in benches/ that gave the figure, at the corner given.
 - Fix: an rppd of about 7.6 kOhm (234 to 286 Ohm/sq, +170 ppm/K): 86.7 to 104 mA
   over the same runs. The cut is not in the product yet; its review found three
   faults (design review, "Review of the current limit's first cut").
+
+## 43. A planted fault's patch on an older loop
+
+- Seen: CI on the drawn pass device stopped at the faults: the patch that puts Cm's
+  lower plate on VIN failed to apply to cells/kaudro_loop.spice ("1 out of 1 hunk
+  FAILED"), and the pass device's own sign-off never ran.
+- Cause: the patch's context still held the loop's lines from before the flag
+  (no dvdd, pgok) and before the pass device took its gnd port; patch's fuzz had
+  carried the first change, not the second.
+- Fix: both loop-level patches written again against the present files; each now
+  applies with no fuzz (patch --dry-run -F0).
