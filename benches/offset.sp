@@ -10,7 +10,7 @@ vref vr 0 0.4
 rref vr vref 1k
 xbias vin 0 pb vcas ss hold bias
 xdrv vin 0 vref fb ss gate vout pb vcas hold off driver
-xpass vin gate vout 0 pass
+xpass vin gate vout 0 vin pass
 xdiv vout fb pgfb pgr 0 off divider
 cout vout nesr {cout}
 resr nesr 0 {esr+1u}

@@ -3,7 +3,9 @@
 vsup vin 0 {vdd}
 vg gate 0 {vdd-1.13}
 vo vout 0 {vdd-0.28}
-xpass vin gate vout 0 pass
+* the sense drain at 0 V, so the sense device conducts; its current is not in id_ma
+vsn isense 0 0
+xpass vin gate vout 0 isense pass
 .control
 op
 let id_ma = i(vo)*1000

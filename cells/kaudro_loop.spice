@@ -2,7 +2,8 @@
 .subckt kaudro_loop vin vout vref gnd dvdd pgok fb_div fb_amp cmb
 xbias vin gnd pb vcas ss hold bias
 xdrv vin gnd vref fb_amp ss gate cmb pb vcas hold off driver
-xpass vin gate vout gnd pass
+* the sense device idles, drain on VIN: the current limit is not built yet
+xpass vin gate vout gnd vin pass
 xdiv vout fb_div pgfb pgr gnd off divider
 xpg vin gnd dvdd vref pgfb pgr pb pgok pgcomp
 .ends kaudro_loop

@@ -553,6 +553,14 @@ at 126.5 mA. The reviewer did not run the dropout at tt and ff_hot, a broken-loo
 run of the limit's loop, mismatch seeds at the window's low edge, or any row of
 the psrr, stability, noise and load-step benches with the sense device added.
 
+After the review, the three faults were worked on in our own decks on the
+schematic, with the sense device drawn in the pass cell and idle in the product.
+None is fixed. A filter before the pull-down removes C2's ringing but lets the
+start-up inrush through, a fast second path bounds that, and every hold of the soft
+start tried so far either cycles in dropout or with VOUT held, or leaves C1's
+overshoot (design notes, "The current limit's loop" and "The soft start under the
+limit"). C3 was not run again.
+
 One observation lies outside the limit: with VOUT held at 1.176 V through 0.1 Ohm
 from power-up (ff, wcs, 125 C, 1.6 V), the regulator stayed off with its gate at
 VIN, with the limit and without it. It has not been looked into yet; it also means

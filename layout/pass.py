@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Kaudro's pass device with its bond pads and VOUT's ESD diodes, drawn from IHP SG13G2 PCells."""
+"""Kaudro's pass device and its current-sense device, with the bond pads and VOUT's ESD diodes,
+drawn from IHP SG13G2 PCells."""
 
 import os
 import sys
@@ -18,6 +19,17 @@ GROUP_W = FINGERS * PITCH + 0.3
 TIE_GAP = 3.0
 GROUP_STEP = GROUP_W + TIE_GAP
 ARRAY_W = GROUPS * GROUP_W + (GROUPS - 1) * TIE_GAP
+
+# ---- the current-sense device ----------------------------------------------------
+# One 10 um finger (1/1000 of the pass device) at the top of the gap right of the
+# middle group, where that gap's tie stops short of it. Its top is level with the
+# fingers', so its gate is contacted to the same ring bar and its source takes the top
+# VIN band.
+ISENSE_GAP = 2
+ISENSE_W = 10.0
+ISENSE_Y = FINGER_W - ISENSE_W
+ISENSE_ACTIVE = PITCH + 0.3
+TIE_TOP = ISENSE_Y - 1.5
 
 # ---- straps ----------------------------------------------------------------------
 # Source (VIN) and drain (VOUT) bands alternate up the fingers, 16 of each, every
@@ -149,7 +161,8 @@ def fingers():
         # n-well ties between the groups
         if group < GROUPS - 1:
             tie = x + GROUP_W + (TIE_GAP - NTAP_W) / 2
-            place(pcell("ntap1", {"w": f"{NTAP_W:g}u", "l": f"{FINGER_W - 2.0:g}u"}), tie, 1.0)
+            length = (TIE_TOP if group == ISENSE_GAP else FINGER_W - 1.0) - 1.0
+            place(pcell("ntap1", {"w": f"{NTAP_W:g}u", "l": f"{length:g}u"}), tie, 1.0)
 
     # the gate's ring: a bar over each row of contacts, joined round both sides
     outer = GATE_RING + 0.25
@@ -160,8 +173,27 @@ def fingers():
     box("ThickGateOx", -GATE_RING - 1.0, -GATE_RING, ARRAY_W + GATE_RING + 1.0, FINGER_W + GATE_RING)
 
 
-def ties():
-    return [group_x(group) + GROUP_W + TIE_GAP / 2 for group in range(GROUPS - 1)]
+def gap_x(group):
+    return group_x(group) + GROUP_W + TIE_GAP / 2
+
+
+def ties(y2=FINGER_W):
+    """x of the ties that reach up to y2."""
+    return [gap_x(group) for group in range(GROUPS - 1) if group != ISENSE_GAP or y2 <= TIE_TOP]
+
+
+def isense_strips():
+    """x of the sense device's source and drain strips."""
+    left = gap_x(ISENSE_GAP) - ISENSE_ACTIVE / 2
+    return left + 0.15, left + 0.15 + PITCH
+
+
+def via_strip(x, y1, y2):
+    """Via1 up a strip, on Metal1 widened under them."""
+    box("Metal1", x - 0.145, y1, x + 0.145, y2)
+    for index in range(int((y2 - y1 - 0.39) // 0.41) + 1):
+        y = y1 + 0.2 + index * 0.41
+        box("Via1", x - 0.095, y, x + 0.095, y + 0.19)
 
 
 # ---- the straps ----------------------------------------------------------------------
@@ -182,12 +214,9 @@ def straps():
         first = 0 if net == "vin" else 1
         xs = [x for group in range(GROUPS) for x in strips(group)[first::2]]
         if net == "vin":
-            xs += ties()
+            xs += ties(y2)
         for x in xs:
-            box("Metal1", x - 0.145, y1, x + 0.145, y2)
-            for index in range(int((y2 - y1 - 0.39) // 0.41) + 1):
-                y = y1 + 0.2 + index * 0.41
-                box("Via1", x - 0.095, y, x + 0.095, y + 0.19)
+            via_strip(x, y1, y2)
         # the source bands reach the n-well ring on both sides on Metal2
         if net == "vin":
             box("Metal2", -ring - 0.5, y1, ARRAY_W + ring + 0.5, y2)
@@ -199,6 +228,29 @@ def straps():
             box("TopMetal2", VIN_SPINE[1] - 1.0, y1, STRAP_LEFT, y2)
         else:
             box("TopMetal2", STRAP_RIGHT, y1, VOUT_SPINE[0] + 1.0, y2)
+
+
+def isense():
+    source, drain = isense_strips()
+    device = pcell("pmosHV", {"w": f"{ISENSE_W:g}u", "l": f"{L:g}u", "ng": "1"})
+    place(device, source - 0.15, ISENSE_Y)
+
+    # gate contacted to the ring bar above, as the fingers are
+    middle = source + 0.19 + L / 2
+    box("GatPoly", middle - L / 2, FINGER_W + 0.10, middle + L / 2, FINGER_W + 0.80)
+    box("Cont", middle - 0.08, FINGER_W + 0.37, middle + 0.08, FINGER_W + 0.53)
+
+    # source onto the VIN band beside it
+    for net, y1, y2 in bands():
+        if net == "vin" and y2 > ISENSE_Y:
+            via_strip(source, max(y1, ISENSE_Y), y2)
+
+    # drain up on Metal2 between the top VOUT band and the gate ring
+    top_band = max(y2 for net, _, y2 in bands() if net == "vout")
+    riser = top_band + 0.3
+    via_strip(drain, riser, FINGER_W)
+    box("Metal2", drain - 0.25, riser, drain + 0.25, TOP_PORTS_Y + 1.0)
+    label("Metal2", "isense", drain, TOP_PORTS_Y)
 
 
 # ---- rings and wells -------------------------------------------------------------------
@@ -323,6 +375,7 @@ def density_check(current_ma=150.0):
 def main(path):
     fingers()
     straps()
+    isense()
     p_ring = rings()
     pads(p_ring)
     esd(p_ring)

@@ -9,7 +9,7 @@ import tempfile
 
 import klayout.db as db
 
-PORTS = ["vin", "gate", "vout", "gnd"]
+PORTS = ["vin", "gate", "vout", "gnd", "isense"]
 # Magic's IHP technology has no ESD devices, so it sees the diodes' layers as wiring
 # only. They are added here on the nets that the kit's LVS deck matches them to.
 ESD = ["xdvdd vin vout gnd diodevdd_2kv", "xdvss vin vout gnd diodevss_2kv"]
@@ -84,13 +84,14 @@ def main(gds, out):
     missing = [port for port in PORTS if port not in nets]
     if missing:
         sys.exit(f"pass_extract.py: no device or capacitor on the ports {missing}")
-    fingers = sum(1 for line in lines if re.search(r"\bsg13_hv_pmos\b", line))
+    devices = [line.split() for line in lines if re.search(r"\bsg13_hv_pmos\b", line)]
+    sense = sum(1 for device in devices if "isense" in device[1:4])
     with open(out, "w") as handle:
         handle.write("* pass, extracted by layout/pass_extract.py from layout/pass.py's GDS (Magic, capacitance only)\n")
         handle.write(f".subckt pass {' '.join(PORTS)}\n")
         handle.write("\n".join(lines + ESD) + "\n.ends pass\n")
-    print(f"pass_extract.py: {fingers} fingers, {sum(1 for line in lines if line[0] in 'Cc')} capacitors, "
-          f"{len(ESD)} ESD diodes in {out}")
+    print(f"pass_extract.py: {len(devices) - sense} fingers, {sense} sense device, "
+          f"{sum(1 for line in lines if line[0] in 'Cc')} capacitors, {len(ESD)} ESD diodes in {out}")
 
 
 if __name__ == "__main__":

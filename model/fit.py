@@ -405,7 +405,7 @@ vr vr 0 0.4
 rref vr vref 1k noisy=0
 xbias vin 0 pb vcas ss hold bias
 xdrv vin 0 vref fb ss gate cmb pb vcas hold off driver
-xpass vin gate vout 0 pass
+xpass vin gate vout 0 vin pass
 xdiv vout fb_div pgfb pgr 0 off divider
 
 * outer loop: closed at DC by lfb, driven for AC by vfb through cfb

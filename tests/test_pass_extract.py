@@ -16,7 +16,7 @@ def test_continued_lines_are_joined_and_comments_dropped():
     lines = pass_extract.body((CASES / "magic_pass.spice").read_text())
     assert lines[1].startswith("X1 vin gate vout vin sg13_hv_pmos") and lines[1].endswith("w=0.2m l=0.5u")
     assert lines[-1] == "C3 vout gnd 0.21175p"
-    assert len(lines) == 5
+    assert len(lines) == 7
 
 
 def test_an_unknown_line_stops_it():
@@ -24,12 +24,14 @@ def test_an_unknown_line_stops_it():
         pass_extract.body("R0 vin vout 1\n")
 
 
-def test_the_netlist_gets_the_ports_and_the_diodes(tmp_path, monkeypatch):
+def test_the_netlist_gets_the_ports_and_the_diodes(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(pass_extract, "extract", lambda gds, work: (CASES / "magic_pass.spice").read_text())
     out = tmp_path / "pass.spice"
     pass_extract.main("unused.gds", out)
     text = out.read_text()
-    assert ".subckt pass vin gate vout gnd\n" in text
+    assert ".subckt pass vin gate vout gnd isense\n" in text
+    assert "X2 isense gate vin vin sg13_hv_pmos" in text
+    assert "2 fingers, 1 sense device" in capsys.readouterr().out
     assert "xdvdd vin vout gnd diodevdd_2kv\nxdvss vin vout gnd diodevss_2kv\n.ends pass" in text
 
 
@@ -38,4 +40,12 @@ def test_a_port_without_a_device_stops_it(tmp_path, monkeypatch):
                         if " gnd " not in line)
     monkeypatch.setattr(pass_extract, "extract", lambda gds, work: netlist)
     with pytest.raises(SystemExit, match="gnd"):
+        pass_extract.main("unused.gds", tmp_path / "pass.spice")
+
+
+def test_an_unconnected_sense_drain_stops_it(tmp_path, monkeypatch):
+    netlist = "\n".join(line for line in (CASES / "magic_pass.spice").read_text().splitlines()
+                        if "isense" not in line)
+    monkeypatch.setattr(pass_extract, "extract", lambda gds, work: netlist)
+    with pytest.raises(SystemExit, match="isense"):
         pass_extract.main("unused.gds", tmp_path / "pass.spice")

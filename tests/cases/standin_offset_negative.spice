@@ -15,7 +15,7 @@ rpb pb vin 1meg
 rvc vcas gnd 1meg
 rss iss gnd 1meg
 .ends bias
-.subckt pass vin gate vout gnd
+.subckt pass vin gate vout gnd isense
 ebuf nb 0 gate 0 1
 rbuf nb vout 0.01
 .ends pass

@@ -52,7 +52,11 @@ Source and drain bands alternate up the fingers every 12.5 um, each stacked from
 Metal2 to TopMetal2; on TopMetal2 they are the teeth of two combs whose 29 um
 spines (TopMetal1 under TopMetal2) run down to the VIN and VOUT pads. An n-well ring
 on VIN and a p+ ring on GND surround the device, and three of the kit's bond pads
-(GND, VIN, VOUT) lie in a row below it. VOUT carries the kit's ESD diodes,
+(GND, VIN, VOUT) lie in a row below it. A sense device for the current limit, one
+10 um finger at the same L (1/1000 of the pass device), sits at the top of the gap
+right of the middle group, on the same gate ring and VIN band; its drain leaves on
+Metal2 as the isense pin. Until the limit is built its drain is tied to VIN in
+cells/kaudro_loop.spice, so it carries no current. VOUT carries the kit's ESD diodes,
 diodevdd_2kv to VIN and diodevss_2kv from GND, under its spine. VIN has no clamp to
 GND: the kit's clamps, nmoscl_2 and nmoscl_4, are built from its 1.2 V thin-oxide
 NMOS (their models are in the kit's low-voltage MOS library), which 3.6 V would

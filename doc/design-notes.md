@@ -464,7 +464,7 @@ is the deck in benches/ that gave the figure, at the corner given.
   safe-operating-area check grew to 2.1 GB (2035 vectors, 45546 points for a 1 ms
   ramp at tt), and benches/soa.py, reading it whole, was killed for lack of memory
   with eight runs at a time.
-- Cause: the clock's edges multiply the time points (note 32), and `save all` keeps
+- Cause: the clock's edges multiply the time points ("The logic's clock sets the run time of the whole-circuit benches"), and `save all` keeps
   the kit models' seven internal nodes a device, 1775 of the 2035 vectors.
 - Fix: the benches write the file in binary (a third of the size); soa.py maps its
   values from disk and judges them in blocks of points, and removes the file once
@@ -488,7 +488,7 @@ is the deck in benches/ that gave the figure, at the corner given.
 - Seen: the whole CI run with the flag took 96 minutes (5744 s) against 22 before
   it; the startup bench's 48 runs took 190 minutes between them, eight at a time
   (about 420 s for each 1 ms ramp, 130 s for the others).
-- Cause: the analog clock's 1 ns edges (note 32). One start-up run (tt, 0.3 uF,
+- Cause: the analog clock's 1 ns edges ("The logic's clock sets the run time of the whole-circuit benches"). One start-up run (tt, 0.3 uF,
   30 mA, 1.6 V), alone on the machine: 66.9 s with the clock, 15.3 s with the logic
   and no clock edges. A run with the logic also keeps a second core busy (the
   shim's thread), so the start-up runs slowed the benches beside them.
@@ -547,7 +547,7 @@ is the deck in benches/ that gave the figure, at the corner given.
 - Cause: the digital clock's edges are events of their own, so the logic ran to a
   clock edge at the end of an analog step of up to 700 ns, which was then rejected.
   With the analog clock every step near an edge was under a nanosecond, inside the
-  logic's 1 ns precision (note 35).
+  logic's 1 ns precision ("d_cosim: time reversals under a finer precision than the bridges' delay").
 - Fix: the whole-circuit benches with the logic cap the analog step at 100 ns, and
   rtl/pgood.sv runs at 100 ns precision (`timescale 1us / 100ns), so a rejected step
   is never a reversal larger than the precision. The start-up at ss_cold then ran
@@ -586,3 +586,49 @@ is the deck in benches/ that gave the figure, at the corner given.
   carried the first change, not the second.
 - Fix: both loop-level patches written again against the present files; each now
   applies with no fuzz (patch --dry-run -F0).
+
+## 44. The current limit's loop
+
+- Seen: the first cut of the limit (sense resistor straight onto the pull-down's
+  gate) was broken at that gate with VOUT shorted through 0.1 Ohm. At ff, wcs,
+  125 C and VIN 1.6 V its loop gain is 29 dB, flat to 1 MHz, and it crosses at
+  23 MHz with 25 degrees of phase margin. A short at 0.3 uF rings 17 % above the
+  limit for about 100 ns (schematic, our own decks).
+- Cause: two poles sit together near 5 MHz, one at out2 and one at the gate, where
+  MP3 and R2 load it at heavy current. The sense node's own pole is far above.
+- Tried: a resistor under the pull-down lowers the gain. With 100 kOhm the margin is
+  47 to 65 degrees at VIN 3.6 V over the four locked corners and two crossings, but
+  the limit then follows the pull-down's current and spreads 1.5 to 1 (146 to 217 mA
+  with the first cut's resistor). A filter of 1 MOhm (rhigh) and 4.4 pF (MIM) before
+  the pull-down gives 64 to 87 degrees at all six corners, VIN 1.6 and 3.6 V, VOUT at
+  0 and 1.0 V, for a limit of 74 to 127 mA, and a short settles with no ringing. Its
+  4 us lag lets the start-up at ss, bcs, -40 C with 2.7 uF reach 183 mA, and the
+  input current runs far above the limit for about 1 us when a short is applied. A
+  second, unfiltered pull-down of 4u/1u with 30 kOhm under it, for surges only,
+  brings that start-up to 144 to 147 mA.
+- Fix: none in the product yet. The filtered pull-down with the fast path is the
+  candidate. It still needs its soft-start hold (below, "The soft start under the limit") and its spread over the
+  mismatch run.
+
+## 45. The soft start under the limit
+
+- Seen: with the limit acting at start-up (ss, bcs, -40 C, 2.7 uF, no load), the
+  soft start runs ahead of VOUT. VOUT overshoots when the limit lets go, the release
+  detector turns the pass device off, and the run settles at 160.9 us (design
+  review, "Review of the current limit's first cut", C1).
+- Tried: an NMOS that discharges ss from the filtered sense node settles that run in
+  53.8 us. In deep dropout at 30 mA (VIN 1.22 V, ff, bcs, 125 C), however, the sense
+  device is saturated while the pass device is in triode, so it reads about 2.7
+  times its share and the sense node sits at 0.5 to 0.63 V. The hold then discharges
+  ss and VOUT cycles between 1.06 and 1.14 V. Holding the sense drain near VOUT with
+  a replica cascode stopped that false reading, but with VOUT held at 1.0 V from
+  power-up the discharge made the current cycle between 0 and 75 mA. Stopping the
+  ramp instead (the soft start's charging device turned off while the limit acts)
+  cannot cycle, but at that crossing ss has passed VREF before the limit acts, out1
+  winds up, VOUT reaches 1.25 V and the run settles at 142.4 us.
+- Without any hold, the filtered limit brings the dropout exit at ff, bcs, 125 C to
+  1.291 V (1.344 V without a limit), although the limit's loop oscillates for about
+  4 us at the exit.
+- Fix: none yet. While the limit acts, ss must follow fb without being pulled below
+  it when VOUT cannot move. The other way is to let the limit act on out1, so that
+  nothing winds up. That changes the plan and needs a design review first.
