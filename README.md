@@ -138,88 +138,66 @@ stand in signoff/pending with their reason. The [datasheet](doc/datasheet.md)
 shows the same table with the main curves.
 
 <!-- results:begin -->
-Sign-off run "CI (.ci/run)" of 2026-12-24 at commit 533a115, copied from its spec/table.md by tools/table.py; do not edit it by hand.
+Sign-off run "CI (.ci/run) at bcaaccc" of 2026-12-25 at commit bcaaccc, copied from its spec/table.md by tools/table.py; do not edit it by hand.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | the whole regulator powers up from its supply and holds 1.2 V within 2% at 30 mA, 1 uF | at least 1.176, at most 1.224 | 1.1999 | V | tt | 1.1999 | 1.1999 | met on the schematic |
 | the whole regulator powers up from its supply and holds 1.2 V within 2% at 30 mA, 1 uF | at least 1.176, at most 1.224 | 1.1992 | V | ff_hot | 1.1992 | 1.1999 | met on the schematic |
-| supply rejection at 20 kHz, 30 mA, 1 uF, over the whole input range; on the extracted driver once it is drawn | at least 45 | 48.695 | dB | ss_hot vdd=1.6 | 48.695 | 63.017 | met on the schematic |
-| output noise density at 10 kHz, 30 mA, noiseless reference, from .noise on the transistors | at most 300 | 239.9 | nV/rtHz | ff_hot | 173.15 | 239.9 | met on the schematic |
-| phase margin of every loop (the outer loop at the feedback node and the Miller loop at its capacitor), over load, output capacitor and ESR; on the extracted driver once it is drawn | at least 45 | 49.571 | deg | ff_hot cout=2.7u esr=0 iload=0 | 49.571 | 89.818 | met on the schematic |
-| lowest output over input 1.6 to 3.6 V and load 0 to 30 mA, untrimmed | at least 1.176 | 1.1878 | V | ss_hot sample 23 | 1.1878 | 1.206 | met on the schematic |
-| highest output over input 1.6 to 3.6 V and load 0 to 30 mA, untrimmed | at most 1.224 | 1.2065 | V | tt sample 9 | 1.1888 | 1.2065 | met on the schematic |
-| input-output difference at 30 mA where the output has fallen 2% below its value with 1 V of headroom | at most 300 | 165.04 | mV | ss_cold | 66.536 | 165.04 | met on the schematic |
-| input current less load current with no load (the divider's current alone), from a settled transient | at most 80 | 76.956 | uA | tt vdd=3.6 | 76.956 | 76.956 | met on the schematic |
-| time from the start of a 10 us supply ramp until the output stays within 2% of 1.2 V | at most 100 | 98.326 | us | ss_hot cout=0.3u iload=30m vdd=1.6 | 62.009 | 98.326 | met on the schematic |
+| supply rejection at 20 kHz, 30 mA, 1 uF, over the whole input range; on the extracted driver once it is drawn | at least 45 | 48.599 | dB | ss_hot vdd=1.6 | 48.599 | 62.895 | met on the schematic |
+| output noise density at 10 kHz, 30 mA, noiseless reference, from .noise on the transistors | at most 300 | 239.94 | nV/rtHz | ff_hot | 173.2 | 239.94 | met on the schematic |
+| phase margin of every loop (the outer loop at the feedback node and the Miller loop at its capacitor), over load, output capacitor and ESR; on the extracted driver once it is drawn | at least 45 | 49.474 | deg | ff_hot cout=2.7u esr=0 iload=0 | 49.474 | 89.778 | met on the schematic |
+| lowest output over input 1.6 to 3.6 V and load 0 to 30 mA, untrimmed | at least 1.176 | 1.189 | V | ss_hot sample 23 | 1.189 | 1.2067 | met on the schematic |
+| highest output over input 1.6 to 3.6 V and load 0 to 30 mA, untrimmed | at most 1.224 | 1.2071 | V | tt sample 9 | 1.19 | 1.2071 | met on the schematic |
+| input-output difference at 30 mA where the output has fallen 2% below its value with 1 V of headroom | at most 300 | 165.05 | mV | ss_cold | 67.189 | 165.05 | met on the schematic |
+| input current less load current with no load (the divider's current alone), from a settled transient | at most 80 | 77.745 | uA | tt vdd=3.6 | 77.745 | 77.745 | met on the schematic |
+| time from the start of a 10 us supply ramp until the output stays within 2% of 1.2 V | at most 100 | 98.47 | us | ss_hot cout=0.3u iload=30m vdd=1.6 | 62.12 | 98.47 | met on the schematic |
 | highest output during and after a 10 us supply ramp | at most 1.32 | 1.2006 | V | ss_cold cout=2.7u iload=0 vdd=1.6 | 1.1992 | 1.2006 | met on the schematic |
-| the self-biased current reference starts: its current 20 us after a supply ramp ends, over its current in an operating point forced into the started state at the same corner | at least 0.9, at most 1.1 | 0.99986 |  | ss_cold tramp=10u | 0.99986 | 1 | met on the schematic |
-| the Verilog-A model's 20 kHz PSRR against the transistors' at the same corner, with parameters from that corner's block benches | at most 3 | 0.4345 | dB | ss_cold | 0.1427 | 0.4345 | met on the schematic |
-| supply rejection at 1 MHz, 30 mA, 1 uF; on the extracted driver once it is drawn | at least 30 | 31.859 | dB | ss_hot vdd=1.6 | 31.859 | 40.387 | met on the schematic (stretch) |
-| largest output excursion for a 0 to 30 mA load step with 1 us edges, 1 uF | at most 40 | 32.559 | mV | ss_cold | 22.251 | 32.559 | met on the schematic (stretch) |
-| settling within 2% of 1.2 V within 100 us of the end of a 1 ms supply ramp | at most 1100 | 884.62 | us | ss_cold iload=30m tramp=1m vdd=1.6 | 351.27 | 884.62 | met on the schematic |
-| highest output during and after a 1 ms supply ramp | at most 1.32 | 1.2642 | V | ff_hot iload=30m tramp=1m vdd=1.6 | 1.1994 | 1.2642 | met on the schematic |
-| peak input current through a 10 us supply ramp and the soft start | at most 150 | 137.35 | mA | ff_hot cout=2.7u iload=30m vdd=3.6 | 10.566 | 137.35 | met on the schematic |
-| settling after a second 10 us supply ramp that follows 1 ms at 0 V, from that ramp's start | at most 100 | 95.515 | us | ss_hot iload=30m vdd=3.6 | 60.886 | 95.515 | met on the schematic |
-| highest output after the second 10 us supply ramp of a quick power cycle | at most 1.32 | 1.2002 | V | tt iload=0 vdd=3.6 | 1.1992 | 1.2002 | met on the schematic |
-| lowest output through VIN steps 1.6 -> 3.6 -> 1.6 V with 1 us edges and their recovery | at least 1.14 | 1.1792 | V | ff_hot cout=0.3u iload=30m | 1.1792 | 1.1952 | met on the schematic |
-| highest output through VIN steps 1.6 -> 3.6 -> 1.6 V with 1 us edges and their recovery | at most 1.26 | 1.2157 | V | ss_hot cout=0.3u iload=30m | 1.2016 | 1.2157 | met on the schematic |
-| droop of a 0 -> 30 mA step 200 us after a 30 -> 0 mA release (1 us edges) | at most 60 | 35.224 | mV | ss_cold cout=0.3u | 20.323 | 35.224 | met on the schematic |
-| highest output when VIN returns from 1.22 V (deep dropout at 30 mA) to 1.8 V in 1 us | at most 1.32 | 1.3435 | V | ff_hot | 1.1999 | 1.3435 | missed on the schematic |
-| stage 2's gain gm3 / gm(MN4) at 30 mA over the mismatch run: MN3 must keep enough of the fixed source | at least 2 | 2.3079 |  | ss_cold sample 23 | 2.3079 | 6.0719 | met on the schematic |
-| phase margin of both loops at no load, 2.7 uF over the mismatch run (stage 3's mirror ratio spreads) | at least 45 | 47.726 | deg | ff_hot cout=2.7u esr=0 iload=0 sample 23 | 47.726 | 86.433 | met on the schematic |
-| phase margin of both loops at 30 mA, 0.3 uF over the mismatch run | at least 45 | 55.016 | deg | ss_hot cout=0.3u esr=0 iload=30m sample 29 | 55.016 | 89.56 | met on the schematic |
-| largest \|VGS\| of any device during start-up (rated 3.3 V) | at most 3.3 | 2.9585 | V | ff_hot vdd=3.6 | 2.6324 | 2.9585 | met on the schematic |
-| largest \|VDS\| of any device during start-up (kept at 3.6 V, below the 5.3 V breakdown) | at most 3.6 | 3.5999 | V | ss_cold vdd=3.6 | 3.5871 | 3.5999 | met on the schematic |
-| largest \|VGS\| of any device over the dropout sweep | at most 3.3 | 2.9685 | V | ff_hot | 2.0008 | 2.9685 | met on the schematic |
-| largest \|VDS\| of any device over the dropout sweep | at most 3.6 | 3.5878 | V | ff_hot | 2.0418 | 3.5878 | met on the schematic |
-| largest \|VGS\| of any device through the load step and its release | at most 3.3 | 3.0047 | V | ff_hot vdd=3.6 | 2.6324 | 3.0047 | met on the schematic |
-| largest \|VDS\| of any device through the load step and its release | at most 3.6 | 3.5999 | V | ss_cold vdd=3.6 | 3.5871 | 3.5999 | met on the schematic |
+| the self-biased current reference starts: its current 20 us after a supply ramp ends, over its current in an operating point forced into the started state at the same corner | at least 0.9, at most 1.1 | 0.99987 |  | ss_cold tramp=10u | 0.99987 | 1 | met on the schematic |
+| the Verilog-A model's 20 kHz PSRR against the transistors' at the same corner, with parameters from that corner's block benches | at most 3 | 0.3645 | dB | ss_cold | 0.1112 | 0.3645 | met on the schematic |
+| supply rejection at 1 MHz, 30 mA, 1 uF; on the extracted driver once it is drawn | at least 30 | 32.167 | dB | ss_hot vdd=1.6 | 32.167 | 40.407 | met on the schematic (stretch) |
+| largest output excursion for a 0 to 30 mA load step with 1 us edges, 1 uF | at most 40 | 32.658 | mV | ss_cold | 22.361 | 32.658 | met on the schematic (stretch) |
+| failed checks of the power-good logic's self-checking bench around a model of the analog half | at most 0 | 0 |  | tt | 0 | 0 | met |
+| unknown (X or Z) values at the power-good logic's outputs after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup slack of the routed power-good logic at the slow and fast corners, with a 5% derate | at least 0 | 15.028 | ns | tt | 15.028 | 15.028 | met |
+| worst hold slack of the routed power-good logic at the slow and fast corners, with a 5% derate | at least 0 | 0.1426 | ns | tt | 0.1426 | 0.1426 | met |
+| violations left after the stock flow's detailed routing of the power-good logic | at most 0 | 0 |  | tt | 0 | 0 | met |
+| settling within 2% of 1.2 V within 100 us of the end of a 1 ms supply ramp | at most 1100 | 885.02 | us | ss_cold iload=30m tramp=1m vdd=1.6 | 351.28 | 885.02 | met on the schematic |
+| highest output during and after a 1 ms supply ramp | at most 1.32 | 1.2651 | V | ff_hot iload=30m tramp=1m vdd=1.6 | 1.1994 | 1.2651 | met on the schematic |
+| peak input current through a 10 us supply ramp and the soft start | at most 150 | 137.47 | mA | ff_hot cout=2.7u iload=30m vdd=3.6 | 10.572 | 137.47 | met on the schematic |
+| settling after a second 10 us supply ramp that follows 1 ms at 0 V, from that ramp's start | at most 100 | 95.426 | us | ss_hot iload=30m vdd=3.6 | 60.868 | 95.426 | met on the schematic |
+| highest output after the second 10 us supply ramp of a quick power cycle | at most 1.32 | 1.2001 | V | tt iload=0 vdd=3.6 | 1.1992 | 1.2001 | met on the schematic |
+| lowest output through VIN steps 1.6 -> 3.6 -> 1.6 V with 1 us edges and their recovery | at least 1.14 | 1.1789 | V | ff_hot cout=0.3u iload=30m | 1.1789 | 1.1951 | met on the schematic |
+| highest output through VIN steps 1.6 -> 3.6 -> 1.6 V with 1 us edges and their recovery | at most 1.26 | 1.2156 | V | ss_hot cout=0.3u iload=30m | 1.2016 | 1.2156 | met on the schematic |
+| droop of a 0 -> 30 mA step 200 us after a 30 -> 0 mA release (1 us edges) | at most 60 | 35.345 | mV | ss_cold cout=0.3u | 20.416 | 35.345 | met on the schematic |
+| highest output when VIN returns from 1.22 V (deep dropout at 30 mA) to 1.8 V in 1 us | at most 1.32 | 1.344 | V | ff_hot | 1.1999 | 1.344 | missed on the schematic |
+| stage 2's gain gm3 / gm(MN4) at 30 mA over the mismatch run: MN3 must keep enough of the fixed source | at least 2 | 2.2971 |  | ss_cold sample 23 | 2.2971 | 6.0507 | met on the schematic |
+| phase margin of both loops at no load, 2.7 uF over the mismatch run (stage 3's mirror ratio spreads) | at least 45 | 47.59 | deg | ff_hot cout=2.7u esr=0 iload=0 sample 23 | 47.59 | 86.133 | met on the schematic |
+| phase margin of both loops at 30 mA, 0.3 uF over the mismatch run | at least 45 | 54.2 | deg | ss_hot cout=0.3u esr=0 iload=30m sample 29 | 54.2 | 89.553 | met on the schematic |
+| largest \|VGS\| of any device during start-up (rated 3.3 V) | at most 3.3 | 2.5418 | V | ss_cold vdd=3.6 | 2.3953 | 2.5418 | met on the schematic |
+| largest \|VDS\| of any device during start-up (kept at 3.6 V, below the 5.3 V breakdown) | at most 3.6 | 3.5999 | V | ss_cold vdd=3.6 | 3.5989 | 3.5999 | met on the schematic |
+| largest \|VGS\| of any device over the dropout sweep | at most 3.3 | 2.3926 | V | ff_hot | 2.0008 | 2.3926 | met on the schematic |
+| largest \|VDS\| of any device over the dropout sweep | at most 3.6 | 3.5959 | V | ff_hot | 2.1961 | 3.5959 | met on the schematic |
+| largest \|VGS\| of any device through the load step and its release | at most 3.3 | 2.546 | V | ss_cold vdd=3.6 | 2.4052 | 2.546 | met on the schematic |
+| largest \|VDS\| of any device through the load step and its release | at most 3.6 | 3.5999 | V | ss_cold vdd=3.6 | 3.5989 | 3.5999 | met on the schematic |
+| checks made by the power-good logic's bench and reset test | at least 23600 | 23600 |  | tt | 23600 | 23600 | met |
+| VOUT at which the power-good flag rises on a slow VOUT ramp (0.1 mV/us) | at least 1.092, at most 1.116 | 1.112 | V | ss_hot sample 10 | 1.1022 | 1.112 | met on the schematic |
+| VOUT at which the power-good flag falls on a slow VOUT ramp (0.1 mV/us) | at least 1.068, at most 1.092 | 1.0888 | V | ff_hot sample 10 | 1.0749 | 1.0888 | met on the schematic |
+| rising less falling threshold of the power-good flag | at least 12 | 21.809 | mV | ff_hot sample 11 | 21.809 | 31.187 | met on the schematic |
+| time from the start of a 1 us VIN fall to 1.3 V until the power-good flag is low, VOUT at 1.2 V | at most 2 | 1.8549 | us | ff_hot sample 12 | 0.7104 | 1.8549 | met on the schematic |
+| time from the start of a 1 us VIN fall to 1.0 V until the power-good flag is low, VOUT at 1.2 V | at most 2 | 1.0974 | us | ff_hot sample 4 | 0.4985 | 1.0974 | met on the schematic |
+| pgok high (1) at any time after VIN returns from 1.0 V or from 1.3 V with VOUT at 1.09 V, between the thresholds | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
+| the power-good comparator's current from VIN with the flag good, VOUT at 1.2 V | at most 1 | 0.79476 | uA | tt | 0.79476 | 0.79476 | met on the schematic |
+| time from VOUT's last rise through the top of the rising window (1.116 V) to pg's rise, in start-up | at least 15 | 19.093 | us | ss_cold cout=2.7u iload=30m vdd=3.6 | 19.093 | 20.224 | met on the schematic |
+| pg high after a 10 us supply ramp, from the ramp's start | at most 130 | 93.502 | us | ss_hot cout=0.3u iload=30m vdd=1.6 | 69.502 | 93.502 | met on the schematic |
+| lowest VOUT while pg is high, through start-up and 400 us after it | at least 1.068 | 1.1692 | V | ss_hot cout=0.3u iload=30m vdd=1.6 | 1.1692 | 1.1944 | met on the schematic |
+| pg high (1) at the end of the regulate run, 30 mA, 1 uF | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| time pg stays high once VOUT is below the top of the falling window (1.092 V) in a 1 us sag of VIN to 1.0 V, 30 mA, 1 uF | at most 5 | -0 | us | tt | -0 | -0 | met on the schematic |
+| pg high again after VIN returns from 1.0 V to the corner's supply in 1 us, from its return | at most 130 | 49.522 | us | ss_hot | 39.573 | 49.522 | met on the schematic |
+| VIN where pg falls as VIN falls from the corner's supply to 0 V in 100 us | at least 1.3 | 1.3863 | V | tt | 1.3863 | 1.4756 | met on the schematic |
+| lowest VOUT while pg is high, through the sag, its recovery and the power-down | at least 1.068 | 1.17 | V | ss_hot | 1.17 | 1.1826 | met on the schematic |
 
-phase_margin at tt, each loop (deg):
-
-| cout | esr | iload | outer loop | Miller loop |
-|---|---|---|---|---|
-| 0.3u | 0 | 0 | 85.68 | 60.95 |
-| 0.3u | 0 | 100u | 87.45 | 57.25 |
-| 0.3u | 0 | 300u | 87.9 | 60.53 |
-| 0.3u | 0 | 1m | 88.15 | 67.01 |
-| 0.3u | 0 | 2m | 88.23 | 71.15 |
-| 0.3u | 0 | 3m | 88.27 | 73.48 |
-| 0.3u | 0 | 5m | 88.31 | 76.18 |
-| 0.3u | 0 | 10m | 88.35 | 79.22 |
-| 0.3u | 0 | 20m | 88.74 | 78.36 |
-| 0.3u | 0 | 30m | 89.33 | 65.1 |
-| 0.3u | 10m | 0 | 85.68 | 61.15 |
-| 0.3u | 10m | 100u | 87.45 | 57.58 |
-| 0.3u | 10m | 300u | 87.9 | 60.92 |
-| 0.3u | 10m | 1m | 88.15 | 67.47 |
-| 0.3u | 10m | 2m | 88.23 | 71.64 |
-| 0.3u | 10m | 3m | 88.27 | 73.99 |
-| 0.3u | 10m | 5m | 88.31 | 76.71 |
-| 0.3u | 10m | 10m | 88.35 | 79.77 |
-| 0.3u | 10m | 20m | 88.74 | 79.09 |
-| 0.3u | 10m | 30m | 89.33 | 66.61 |
-| 2.7u | 0 | 0 | 60.03 | 84.13 |
-| 2.7u | 0 | 100u | 70.55 | 84.17 |
-| 2.7u | 0 | 300u | 73.79 | 84.94 |
-| 2.7u | 0 | 1m | 75.74 | 86.19 |
-| 2.7u | 0 | 2m | 76.4 | 86.94 |
-| 2.7u | 0 | 3m | 76.7 | 87.34 |
-| 2.7u | 0 | 5m | 77 | 87.8 |
-| 2.7u | 0 | 10m | 77.36 | 88.29 |
-| 2.7u | 0 | 20m | 80.61 | 88.19 |
-| 2.7u | 0 | 30m | 85.64 | 86.02 |
-| 2.7u | 10m | 0 | 60.07 | 84.52 |
-| 2.7u | 10m | 100u | 70.57 | 84.71 |
-| 2.7u | 10m | 300u | 73.81 | 85.56 |
-| 2.7u | 10m | 1m | 75.75 | 86.87 |
-| 2.7u | 10m | 2m | 76.41 | 87.65 |
-| 2.7u | 10m | 3m | 76.71 | 88.07 |
-| 2.7u | 10m | 5m | 77.01 | 88.53 |
-| 2.7u | 10m | 10m | 77.37 | 89.04 |
-| 2.7u | 10m | 20m | 80.62 | 89.14 |
-| 2.7u | 10m | 30m | 85.65 | 87.9 |
+Lowest phase_margin of each loop over every corner and setting: outer loop 49.47 deg (ff_hot cout=2.7u esr=0 iload=0), Miller loop 55.92 deg (ff_hot cout=0.3u esr=0 iload=300u).
 <!-- results:end -->
 
 ## Where the design departs from the plan
