@@ -169,7 +169,7 @@ What is not met yet, or not built yet, as the project's list of open items (sign
 
 - kaudro:spec:dropout_exit_peak: 1.344 V at ff_hot with the driver and the pass device extracted (1.3202 V on the schematic) against 1.32 V, after three recorded attempts (design notes, "Dropout exit"): the overshoot comparator trips 19 to 28 mV above VREF at fb and takes 0.2 to 0.4 us to turn the pass device off; a lower trip point would let it take part in regulation
 - crossings: at the crossings of the ranges ("Kaudro at the crossings", from make crossings with the driver extracted): startup_inrush 170 mA at ff, bcs, -40 C and 188 mA at ss, bcs, -40 C (limit 150); startup_settle 103.6 us at ff, wcs, 125 C (limit 100); dropout_exit_peak 1.343 and 1.340 V at ff, 125 C (as at ff_hot). Inrush and settling both follow I_tail / Cm, whose spread over these corners is wider than the window between the limits (design notes, "Inrush and settling"); breaking the tie needs a start-up current limit or a loop sped up only during the soft start
-- current-limit: the current limit and its window of 65 to 130 mA at every corner and over mismatch, with the start-up run with the limit acting at both crossings (design review, "Review of the later round", L2): not built; it follows the later round
+- current-limit: the current limit and its window of 65 to 130 mA at every corner and over mismatch, with the start-up run with the limit acting at both crossings (design review, "Review of the later round", L2): the sense device is drawn in the pass cell and idles; the limit circuit is not built, its first cuts failed on phase margin, speed and the soft start's hold (design notes, "The current limit's loop" and "The soft start under the limit")
 
 ## Plots
 
@@ -252,4 +252,4 @@ The drawn driver core (stages 1 to 3 and Cm) from layout/driver.py, pictured by 
 
 ![Pass device layout](pass_layout.png)
 
-The pass device with its bond pads (GND, VIN and VOUT from the left) and VOUT's ESD diodes under the VOUT spine, from layout/pass.py, pictured by layout/png.py at commit 135b947, from the drawn layout. Its area is 90,663 um² (signoff's pass.area_um2 in its run of signoff/pass.toml at commit bcaaccc, beside the sign-off run above). The source and drain straps drop 2.79 mV at 30 mA and 125 C from the pads to the farthest finger, VIN and VOUT together: layout/pass.py's figure from its drawn widths and the kit's sheet resistances, since the extraction holds capacitance only.
+The pass device with its bond pads (GND, VIN and VOUT from the left) and VOUT's ESD diodes under the VOUT spine, from layout/pass.py, pictured by layout/png.py at commit 8d9aa0e, from the drawn layout. Its area is 90,663 um² (signoff's pass.area_um2 in its run of signoff/pass.toml at commit bcaaccc, beside the sign-off run above). The source and drain straps drop 2.79 mV at 30 mA and 125 C from the pads to the farthest finger, VIN and VOUT together: layout/pass.py's figure from its drawn widths and the kit's sheet resistances, since the extraction holds capacitance only.
