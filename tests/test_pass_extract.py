@@ -35,17 +35,10 @@ def test_the_netlist_gets_the_ports_and_the_diodes(tmp_path, monkeypatch, capsys
     assert "xdvdd vin vout gnd diodevdd_2kv\nxdvss vin vout gnd diodevss_2kv\n.ends pass" in text
 
 
-def test_a_port_without_a_device_stops_it(tmp_path, monkeypatch):
+@pytest.mark.parametrize("port,dropped", [("gnd", " gnd "), ("isense", "isense")])
+def test_a_port_without_a_device_stops_it(tmp_path, monkeypatch, port, dropped):
     netlist = "\n".join(line for line in (CASES / "magic_pass.spice").read_text().splitlines()
-                        if " gnd " not in line)
+                        if dropped not in line)
     monkeypatch.setattr(pass_extract, "extract", lambda gds, work: netlist)
-    with pytest.raises(SystemExit, match="gnd"):
-        pass_extract.main("unused.gds", tmp_path / "pass.spice")
-
-
-def test_an_unconnected_sense_drain_stops_it(tmp_path, monkeypatch):
-    netlist = "\n".join(line for line in (CASES / "magic_pass.spice").read_text().splitlines()
-                        if "isense" not in line)
-    monkeypatch.setattr(pass_extract, "extract", lambda gds, work: netlist)
-    with pytest.raises(SystemExit, match="isense"):
+    with pytest.raises(SystemExit, match=port):
         pass_extract.main("unused.gds", tmp_path / "pass.spice")
