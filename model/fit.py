@@ -451,11 +451,11 @@ bload vout 0 i = v(nil)*min(1, max(v(vout), 0)/0.1)
 
 def pass_deck(environ, vins):
     """The pass device alone: an I-V grid, and at each VIN its capacitances at a row of VSG."""
-    body = [includes(environ), "vs vin 0 dc 3.6", "vg vin gate dc 0.9", "vd vout 0 dc 1.2", "xp vin gate vout 0 pass",
+    body = [includes(environ), "vs vin 0 dc 3.6", "vg vin gate dc 0.9", "vd vout 0 dc 1.2", "xp vin gate vout 0 vin pass",
             "* one device per VSG driven at the gate (a), one at the drain (b): one AC run for each VIN"]
     for k, vsg in enumerate(PASS_AC_VSG):
-        body += [f"vga{k} vin ga{k} dc {vsg} ac 1", f"vda{k} da{k} 0 dc 1.2 ac 0", f"xpa{k} vin ga{k} da{k} 0 pass",
-                 f"vgb{k} vin gb{k} dc {vsg} ac 0", f"vdb{k} db{k} 0 dc 1.2 ac 1", f"xpb{k} vin gb{k} db{k} 0 pass"]
+        body += [f"vga{k} vin ga{k} dc {vsg} ac 1", f"vda{k} da{k} 0 dc 1.2 ac 0", f"xpa{k} vin ga{k} da{k} 0 vin pass",
+                 f"vgb{k} vin gb{k} dc {vsg} ac 0", f"vdb{k} db{k} 0 dc 1.2 ac 1", f"xpb{k} vin gb{k} db{k} 0 vin pass"]
     control = ["save i(vd)", f"dc vg {PASS_VSG[0]} {PASS_VSG[1]} {PASS_VSG[2]} vs {PASS_VIN[0]} {PASS_VIN[1]} {PASS_VIN[2]}",
                "wrdata pass_iv.txt i(vd)"]
     currents = " ".join(f"i(vga{k}) i(vda{k}) i(vgb{k}) i(vdb{k})" for k in range(len(PASS_AC_VSG)))

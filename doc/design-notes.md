@@ -632,3 +632,13 @@ is the deck in benches/ that gave the figure, at the corner given.
 - Fix: none yet. While the limit acts, ss must follow fb without being pulled below
   it when VOUT cannot move. The other way is to let the limit act on out1, so that
   nothing winds up. That changes the plan and needs a design review first.
+
+## 46. The sense device's port in the model's own decks
+
+- Seen: the first CI run with the sense device in the pass cell stopped the model
+  bench at every corner: "incomplete or empty netlist" in fit.py's deck of the pass
+  device alone.
+- Cause: that deck instantiates the pass cell three times with its old four ports;
+  only the loop decks had been given the fifth.
+- Fix: the sense drain is tied to VIN there as well (no current flows in it), and
+  the model bench was run at tt through signoff sim before CI (0.361 dB).
