@@ -78,7 +78,7 @@ drawn layouts, in the CI run whose results follow).
 | vref | input | 0.4 V reference, from outside |
 | gnd | supply | ground and substrate |
 | dvdd | supply | the SoC's always-on 1.2 V logic supply, for the flag's level shift and logic |
-| pgok | output | the flag before its logic: high while VOUT is good (dvdd domain) |
+| pgok | output | the flag before its logic: high while VOUT is good (dvdd domain), valid once dvdd is up |
 | clk | input | the logic's 1 MHz always-on clock (rtl/pgood.sv) |
 | rst_n | input | the logic's reset, low active |
 | pg | output | power good, after the deglitch (rtl/pgood.sv) |
@@ -95,7 +95,9 @@ not move with temperature. A supply comparator (a resistor tap of VIN against a
 VREF-side replica) forces not good while VIN is below about 1.45 V, whatever the
 bias or the pair do, and holds the latch in its not-good state, so the latch always
 wakes there. A 3.3 V NMOS pulls a dvdd node down against a weak dvdd pull-up, only
-while the supply is good, and a dvdd inverter gives pgok. pgood.sv, clocked at 1 MHz,
+while the supply is good, and a dvdd inverter gives pgok. While dvdd itself ramps
+up, the weak pull-up hardly conducts and pgok follows dvdd for part of the ramp, so
+pgok is valid once dvdd is up. pgood.sv, clocked at 1 MHz,
 raises pg on the 16th consecutive good sample of pgok after a two-flop
 synchroniser; pgok low or rst_n low clears pg and the count at once, without a clock.
 The whole-circuit benches run pgood.sv through ngspice's d_cosim.

@@ -14,7 +14,8 @@ slew rate bounds the input current that charges the output capacitor.
 A power-good flag tells the SoC's power manager that the output is in regulation. A comparator in
 the VIN domain, on two taps of the feedback divider, raises pgok when VOUT passes 1.105 V and drops
 it when VOUT falls below 1.080 V (typical thresholds; the limits are 1.092 to 1.116 V and 1.068 to
-1.092 V), and forces it low while VIN is below about 1.45 V. pgok comes out in the SoC's always-on
+1.092 V), and forces it low while VIN is below about 1.45 V once dvdd is up. While dvdd itself ramps
+up, pgok follows it for part of the ramp, even with VIN absent. pgok comes out in the SoC's always-on
 logic supply dvdd. A small synchronous block (rtl/pgood.sv, clocked at 1 MHz) raises pg on the 16th
 consecutive good sample of pgok, and clears it at once, without a clock, when pgok or rst_n falls.
 
@@ -27,7 +28,7 @@ consecutive good sample of pgok, and clears it at once, without a clock, when pg
 | vref | input | 0.4 V reference, from outside |
 | gnd | supply | ground and substrate |
 | dvdd | supply | the SoC's always-on 1.2 V logic supply, for the flag's level shift and logic |
-| pgok | output | the flag before its logic: high while VOUT is good (dvdd domain) |
+| pgok | output | the flag before its logic: high while VOUT is good (dvdd domain), valid once dvdd is up |
 | clk | input | the logic's 1 MHz always-on clock (rtl/pgood.sv) |
 | rst_n | input | the logic's reset, low active |
 | pg | output | power good, after the deglitch (rtl/pgood.sv) |
