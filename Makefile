@@ -16,7 +16,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: test
 
-sim: layout
+sim: layout logic
 	$(SIGNOFF) sim signoff/kaudro.toml regulate --corner tt
 
 venv: $(VENV)/.done
@@ -72,7 +72,7 @@ rules: venv layout
 
 # signoff runs the post scripts as python3, so the venv's comes first on PATH;
 # its last line is the verdict and it exits non-zero on SIGNOFF FAIL or ERROR
-signoff: venv layout model
+signoff: venv layout model logic
 	@set -e; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
 	  PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(SIGNOFF) run $$c; \
@@ -105,5 +105,5 @@ clean:
 
 # each block's short benches at the crossings of the ranges, outside CI: the record
 # goes to doc/crossings.md
-crossings: venv layout
+crossings: venv layout logic
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" python3 tools/crossings.py --out doc/crossings.md $(if $(JOBS),--jobs $(JOBS))

@@ -246,7 +246,8 @@ Lowest phase_margin of each loop over every corner and setting: outer loop 49.47
   the many minutes of sign-off.
 - `make logic`: Icarus compiles the power-good logic (rtl/pgood.sv) alone into
   build/logic/pgood.vvp, which the startup, regulate and pgsag benches run through
-  ngspice's d_cosim, and its two testbenches; `make test` runs it before pytest.
+  ngspice's d_cosim, and its two testbenches; `make sim`, `make signoff` and
+  `make crossings` build it first, and `make test` runs it before pytest.
 - `make model`: OpenVAF compiles model/kaudro.va into build/model/kaudro.osdi, which
   the model bench loads; `make signoff` builds it first.
 - `make layout`: layout/driver.py and layout/pass.py write build/layout/driver.gds
